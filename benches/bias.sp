@@ -1,0 +1,40 @@
+* bias.sp : detector bias over photocurrent, 5 to 200 nA
+.include $ROOT/cells/channel.spice
+
+* supplies
+Vdd   vdd        0  {vdd}
+Vlog  vdd_logic  0  {vdd_logic}
+
+* static controls, reset phase
+Vpd   pd_s   0  0
+Vpre  pre_s  0  0
+Vrst  rst_s  0  {vdd_logic}
+Vsel  sel_s  0  {vdd_logic}
+Rpd   pd_s   pd   1k
+Rpre  pre_s  pre  1k
+Rrst  rst_s  rst  1k
+Rsel  sel_s  sel  1k
+
+* channel, capacitor return through the charge probe
+Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
+Vcapb capb 0 0
+
+* detector model
+Idet  det  0   5n
+Rsh   det  0   20Meg
+Cdet  det  0   100f
+
+* column line
+Cline out  0   2p
+
+.options method=gear reltol=1e-5 abstol=1e-14
+.control
+save v(det)
+dc idet 5n 200n 5n
+let vdet_hi = vecmax(v(det))
+let vdet_lo = vecmin(v(det))
+let vdet_max_mv = vdet_hi * 1000
+let vdet_min_mv = vdet_lo * 1000
+print vdet_max_mv vdet_min_mv
+.endc
+.end

@@ -1,0 +1,44 @@
+* injection.sp : injection efficiency at 10 nA into 20 MOhm, from sleep
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/lib/frame_ctrl.sp
+
+* supplies
+Vdd   vdd        0  {vdd}
+Vlog  vdd_logic  0  {vdd_logic}
+
+* controls, wake and reset only
+Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+
+* channel, capacitor return through the charge probe
+Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
+Vcapb capb 0 0
+
+* detector model and input probe
+Vin   det  dm  0
+Idet  dm   0   10n
+Rsh   dm   0   20Meg
+Cdet  dm   0   100f
+
+* column line
+Cline out  0   2p
+
+.options method=gear reltol=1e-4 abstol=1e-14
+.control
+save v(det) i(vin) i(vcapb)
+tran 50n 180u
+
+* settled values over the last 10 us of reset
+meas tran i_input avg i(vin) from=170u to=180u
+meas tran i_mirror avg i(vcapb) from=170u to=180u
+meas tran v_det avg v(det) from=170u to=180u
+meas tran v_det_hi max v(det) from=170u to=180u
+meas tran v_det_lo min v(det) from=170u to=180u
+
+let iph = @idet[dc]
+let efficiency_pct = i_input / iph * 100
+let mirror_ratio = i_mirror / iph
+let latched = (v_det_hi gt 0.1) or (v_det_lo lt -0.1) or (mirror_ratio gt 2)
+let vdet_mv = v_det * 1000
+print efficiency_pct latched mirror_ratio vdet_mv
+.endc
+.end

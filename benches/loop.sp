@@ -1,0 +1,79 @@
+* loop.sp : loop gain A at 5, 100 and 200 nA with gn held
+.include $ROOT/cells/channel.spice
+
+* supplies
+Vdd   vdd        0  {vdd}
+Vlog  vdd_logic  0  {vdd_logic}
+
+* static controls, reset phase
+Vpd   pd_s   0  0
+Vpre  pre_s  0  0
+Vrst  rst_s  0  {vdd_logic}
+Vsel  sel_s  0  {vdd_logic}
+Rpd   pd_s   pd   1k
+Rpre  pre_s  pre  1k
+Rrst  rst_s  rst  1k
+Rsel  sel_s  sel  1k
+
+* channel, capacitor return through the charge probe
+Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
+Vcapb capb 0 0
+
+* detector without shunt
+Idet  det  0   5n
+Cdet  det  0   100f
+
+* gn hold, open until its resistor is altered
+Rhold xdut.gn hold 1e15
+Vhold hold 0 0
+
+* column line
+Cline out  0   2p
+
+.options reltol=1e-7 abstol=1e-16 vntol=1e-9
+.control
+setplot new
+set results = $curplot
+let currents = vector(3)
+let currents[0] = 5n
+let currents[1] = 100n
+let currents[2] = 200n
+let gains = vector(3)
+
+* closed loop, then gn forced to its own operating point
+let k = 0
+while k < 3
+  let current_now = currents[k]
+  let current_step = current_now * 0.02
+  alter rhold = 1e15
+  alter idet dc = $&current_now
+  op
+  let gn_now = v(xdut.gn)
+  set gn_text = $&gn_now
+  destroy $curplot
+  setplot $results
+  alter vhold dc = $gn_text
+  alter rhold = 1
+  op
+  let i_low = i(vhold)
+  set low_text = $&i_low
+  destroy $curplot
+  setplot $results
+  let current_high = current_now + current_step
+  alter idet dc = $&current_high
+  op
+  let i_high = i(vhold)
+  set high_text = $&i_high
+  destroy $curplot
+  setplot $results
+  let gains[k] = ($high_text - $low_text) / current_step
+  let k = k + 1
+end
+
+let gain_max = vecmax(gains)
+let gain_5n = gains[0]
+let gain_100n = gains[1]
+let gain_200n = gains[2]
+print gain_max gain_5n gain_100n gain_200n
+.endc
+.end

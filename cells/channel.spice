@@ -1,0 +1,41 @@
+* ==========================================================================
+* channel.spice : CMI column readout channel, top level wiring
+* ==========================================================================
+* Not a library cell. Benches include it and signoff supplies the blocks.
+* The lower plate of the integration capacitor is brought out as cap_b, and
+* the bench returns it to vss through its own 0 V source, to read the
+* integrated charge.
+
+.subckt channel vdd vdd_logic vss det out pd pre rst sel cap_b
+
+* control level shifters
+Xls_pd   vdd vdd_logic vss pd  pd_h  pd_hb  level_shift
+Xls_pre  vdd vdd_logic vss pre pre_h pre_hb level_shift
+Xls_rst  vdd vdd_logic vss rst rst_h rst_hb level_shift
+Xls_sel  vdd vdd_logic vss sel sel_h sel_hb level_shift
+
+* analog blocks
+Xbias    vdd vss pd_h pd_hb ibias_p vcasp gn_rep gp_rep bias_ref
+Xclamp   vdd vss det gn gp gn_rep gp_rep pd_h pd_hb pre_h pre_hb pd_clamp
+Xcore    vdd vss det cap cap_b gn gp vcasp sel_h rst_h cmi_core
+Xbuf     vdd vss cap out ibias_p pd_h col_buffer
+
+* estimated wire loads
+* The bias lines run the height of the column beside the array, about 1 mm
+* of Metal2 at 0.05 fF/um; the unit cell nets are local, within 50 um.
+Cw_det     det     vss  20f    ; bump pad and 50 um of Metal2
+Cw_cap     cap     vss  30f    ; core to buffer, 100 um of Metal3
+Cw_gn      gn      vss   5f    ; inside the cell
+Cw_gp      gp      vss   5f    ; inside the cell
+Cw_gnrep   gn_rep  vss  50f    ; bias block to clamp, 1 mm
+Cw_gprep   gp_rep  vss  50f    ; bias block to clamp, 1 mm
+Cw_vcasp   vcasp   vss  50f    ; bias block to core, 1 mm
+Cw_ibias   ibias_p vss  50f    ; bias block to buffer, 1 mm
+Cw_pdh     pd_h    vss  50f    ; control lines along the column
+Cw_pdhb    pd_hb   vss  50f
+Cw_preh    pre_h   vss  50f
+Cw_prehb   pre_hb  vss  50f
+Cw_rsth    rst_h   vss  20f    ; reset and select stay near the core
+Cw_selh    sel_h   vss  20f
+
+.ends channel

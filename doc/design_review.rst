@@ -1,0 +1,111 @@
+Design review of the channel plan
+=================================
+
+1. Findings
+-----------
+
+The plan was reviewed before circuit design by working concrete cases by hand
+through it. No simulation was run in the review. A second reading of the plan
+added the cases S1 and S2. The table below gives each failing case, its
+severity, the fix taken and the bench and row that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Frame from sleep at 5 nA into 20 MOhm at slow. With the mirror gates
+       parked at the rails, MN1 carries about 40 pA, gp needs milliseconds
+       to come down and the 8 us window integrates nothing.
+     - serious
+     - Clamp parks at the rails in sleep only. During wake (pre) gn and gp
+       are held at a reference-fed replica of the loop.
+     - startup bench, row loop_startup; linearity bench (every frame starts
+       from sleep); wake bench, row wake_time
+   * - R2
+     - Margin of A to 0.99 at 5 nA and -20 C. The mirror is in weak
+       inversion there, so a 290 um2 mirror gives sigma(dA) near 1 %.
+     - serious
+     - A = 0.95 by a 19 to 20 finger ratio, MP1 and MP2 at 475 to 500 um2.
+     - loop bench, row loop_gain, 15 samples at each corner
+   * - R3
+     - Charge capacity and wake read from Cint's voltage depend on the
+       corner's capacitance and miss the charge delivered.
+     - serious
+     - Cint's lower plate is the port cap_b and the reset switch lies across
+       Cint. Benches integrate the current of a 0 V source on cap_b.
+     - linearity bench, rows charge_capacity and integral_nonlinearity;
+       wake bench, row wake_time
+   * - R4
+     - Detector-bias budget did not close by its own formulas.
+     - minor
+     - Source-referred terms with the inversion factor on both ratio terms,
+       pair in weak inversion up to 200 nA.
+     - bias bench, rows detector_bias_high and detector_bias_low, 15 samples
+   * - R5
+     - Pair length of 36 um outside the HV models' range (0.45 to 10 um).
+     - minor
+     - L = 10 um at W/L = 4. Every device stays within the range.
+     - gm/ID tables swept only within the range (scripts/gmid.py)
+   * - R6
+     - Follower headroom at 3.0 V, ss, -20 C with the bcs capacitor needs
+       abs(V_GS) of the follower below 1.4 V.
+     - minor
+     - Follower sized for the limit at slow.
+     - col_buffer block bench (vgs_max_v); crossing runs before the corners
+       close (not run yet, listed in signoff/pending)
+   * - R7
+     - The det clamp conducts when det dips below -V_T during start-up.
+     - minor
+     - Long-L clamp, and the replica keeps det near zero.
+     - startup bench, row loop_startup
+   * - R8
+     - Read noise was understated. MP1 and MP5 each add full shot noise.
+     - minor
+     - Explicit noise budget, about 900 electrons with kTC.
+     - noise bench, stretch row read_noise
+   * - R9
+     - Thin-oxide gate tunnelling of the level shifters in power-down.
+     - minor
+     - Own line in the power-down budget, small LV devices.
+     - power bench, row powerdown_current at the fast corner
+   * - R10
+     - Reference current spread on rhigh, 0.4 to 3 times typical.
+     - minor
+     - Start-up and slew budgeted at slow.
+     - startup bench, row reference_startup; wake bench, row wake_time
+   * - R11
+     - A free-running 10 MHz clock in the sequencer costs sleep current.
+     - minor
+     - Clock gated in sleep except for the start synchroniser.
+     - sequencer not built yet (signoff/pending)
+   * - R12
+     - Level shifter at vdd_logic = 1.08 V against vdd = 3.6 V.
+     - minor
+     - Crossing run.
+     - level_shift block bench at slow with vdd = 3.6 V
+   * - R13
+     - Low-shunt detector (250 kOhm) loses efficiency at low current.
+     - minor
+     - Datasheet case, stated plainly.
+     - datasheet table, not built yet (signoff/pending)
+   * - S1
+     - The 5 nA replica cannot charge gn and gp during wake. gp needs
+       1.25 pC, and 5 nA gives 0.125 pC in 25 us.
+     - serious
+     - Replica runs at about 1 uA with scaled devices that keep the 5 nA
+       gate voltages.
+     - bias_ref block bench (rep_settle_us); startup bench, row
+       loop_startup
+   * - S2
+     - A 25 us reset is too short for the loop to settle at 5 nA. The gp
+       and gn time constants are 17 us and 7 us, and the loop starts from
+       the replica's current.
+     - serious
+     - Reset lengthened to 150 us. The wake limit stays at 100 nA.
+     - startup bench, row loop_startup; linearity bench at 5 nA
