@@ -8,7 +8,7 @@ CONFIG  := signoff/channel.toml
 JOBS    ?= $(shell nproc)
 CORNER  ?= typical
 
-.PHONY: all setup gmid frame bench unit test signoff lock clean
+.PHONY: all setup tables gmid frame bench crossings unit test signoff lock clean
 
 all: test
 
@@ -29,8 +29,11 @@ build/.setup: requirements.txt
 # Design
 # ------------------------------------------------------------------------------
 
-gmid: setup
+tables: setup
 	$(PYTHON) scripts/gmid.py sweep --out build/gmid
+
+# doc/gmid.png is committed, so this target rewrites it
+gmid: tables
 	$(PYTHON) scripts/gmid.py plot --table build/gmid --out doc/gmid.png
 
 frame: setup
@@ -40,6 +43,22 @@ frame: setup
 bench: setup
 	@test -n "$(BENCH)" || { echo "make: give BENCH=name" >&2; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench and the whole frame at the crossings of the
+# specification's ranges. Results go to build/crossings/summary.txt and are
+# recorded in doc/crossings.rst.
+CROSS_CONFIG  := benches/crossings/crossings.toml
+CROSS_CORNERS := fast_low,slow_high,slow_bcs,fast_wcs
+CROSS_BENCHES := block_cmi_core block_pd_clamp block_bias_ref block_level_shift block_col_buffer frame startup
+
+crossings: setup
+	@rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) --samples 0 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || exit 1; \
+	done
+	cat build/crossings/*.txt > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
 
 # ------------------------------------------------------------------------------
 # Verification
@@ -51,7 +70,7 @@ unit: setup
 signoff: setup
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-test: unit signoff
+test: tables unit signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

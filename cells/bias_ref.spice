@@ -14,7 +14,7 @@ Xmpa   ibias_p ibias_p vdd   vdd  sg13_hv_pmos  w=4u    l=4u    ng=1    ; bias u
 Xmpb   vn      ibias_p vdd   vdd  sg13_hv_pmos  w=4u    l=4u    ng=1    ; bias unit, 1 uA
 Xmna   vn      vn      vss   vss  sg13_hv_nmos  w=40u   l=2u    ng=4    ; IC 0.18, gm/ID 25 at 1 uA, table hv_nmos L=2u
 Xmnb   ibias_p vn      vr    vss  sg13_hv_nmos  w=320u  l=2u    ng=32   ; K = 8, IC 0.03, gm/ID 28, table hv_nmos L=2u
-Xrref  vr      vss     vss   rppd  w=1u  l=59u  b=3                      ; 54 mV at 1 uA, rppd for its 9 % spread
+Xrref  vr      vss     vss   rppd  w=1u  l=59u  b=3                      ; 62 kOhm, rppd for its 9 % spread over corners
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -35,7 +35,7 @@ Xcsu   kick    vss     cap_cmim  w=10u  l=10u                            ; 150 f
 * follows the threshold of MP1 and MP3 over process and temperature. It
 * splits the margin between MP3 at 5 nA and MP1 at 220 nA.
 Xmca   vy      vy      vdd   vdd  sg13_hv_pmos  w=300u  l=1u    ng=30   ; stands for MP1, IC 0.007, table hv_pmos L=1u
-Xmcb   vcasp   vcasp   vy    vy   sg13_hv_pmos  w=150u  l=0.45u ng=15   ; stands for MP3, bulk at source, short L takes 40 mV off
+Xmcb   vcasp   vcasp   vy    vy   sg13_hv_pmos  w=150u  l=0.45u ng=15   ; stands for MP3, bulk at source, short L takes 30 mV off
 Xmnc   vcasp   vn      vss   vss  sg13_hv_nmos  w=10u   l=2u    ng=1    ; 0.25 uA sink, quarter of MNA
 
 * ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@
 * Input inverter
 * ---------------------------------------------------------------------------
 Xmpi   inb   in         vdd_logic  vdd_logic  sg13_lv_pmos  w=0.15u  l=0.2u   ng=1  ; 0.03 um2 of gate, 0.4 nA off at ff 85 C
-Xmni   inb   in         vss        vss        sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ; 0.02 um2 of gate, longer L leaked more at ff 85 C
+Xmni   inb   in         vss        vss        sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  ; 0.02 um2 of gate, L = 0.13u leaked least at ff 85 C
 
 * ---------------------------------------------------------------------------
 * Input pair and cascodes

@@ -77,31 +77,32 @@ Isrc_n    0         gn_st      4.75n
 * Cascode bias and replica accuracy
 * ---------------------------------------------------------------------------
 op
-let vdd_v   = v(vdd_b)
-let running = (vdd_v - v(ibias_b)) gt 0.5
+let vdd_v              = v(vdd_b)
+let running            = (vdd_v - v(ibias_b)) gt 0.5
 
 * A failed operating point falls back to a transient one, which leaves the
 * 5 nA stand-ins unsettled, so every stand-in current is checked.
-let i_lo  = abs(@n.xmp1_lo.nsg13_hv_pmos[ids])/5n - 1
-let i_hi  = abs(@n.xmp1_hi.nsg13_hv_pmos[ids])/220n - 1
-let i_n   = abs(@n.xmn2.nsg13_hv_nmos[ids])/4.75n - 1
-let settled = (abs(i_lo) lt 0.01) and (abs(i_hi) lt 0.01) and (abs(i_n) lt 0.01)
-let sd1_lo  = vdd_v - v(p1_lo)
-let sd1_hi  = vdd_v - v(p1_hi)
-let sd3_lo  = v(p1_lo) - v(gp_lo)
-let sd3_hi  = v(p1_hi) - v(gp_hi)
-let m3_lo   = sd3_lo - @n.xmp3_lo.nsg13_hv_pmos[vdss]
-let m3_hi   = sd3_hi - @n.xmp3_hi.nsg13_hv_pmos[vdss]
-let m1_lo   = sd1_lo - @n.xmp1_lo.nsg13_hv_pmos[vdss]
-let m1_hi   = sd1_hi - @n.xmp1_hi.nsg13_hv_pmos[vdss]
-let vcasp_drop_v     = vdd_v - v(vcasp_b)
-let mp1_vsd_min_v    = min(sd1_lo, sd1_hi)
-let mp1_vsd_max_v    = max(sd1_lo, sd1_hi)
-let mp3_sat_margin_mv = 1000*min(m3_lo, m3_hi)
-let mp1_sat_margin_mv = 1000*min(m1_lo, m1_hi)
-let gn_rep_err_mv    = 1000*(v(gn_rep_b) - v(gn_st))
-let gp_rep_err_mv    = 1000*(v(gp_rep_b) - v(gp_lo))
-let irep_ua = 1e6*(@n.xb.xmnsp.nsg13_hv_nmos[ids] + abs(@n.xb.xmpsn.nsg13_hv_pmos[ids]))
+let i_lo               = abs(@n.xmp1_lo.nsg13_hv_pmos[ids])/5n - 1
+let i_hi               = abs(@n.xmp1_hi.nsg13_hv_pmos[ids])/220n - 1
+let i_n                = abs(@n.xmn2.nsg13_hv_nmos[ids])/4.75n - 1
+let settled            = (abs(i_lo) lt 0.01) and (abs(i_hi) lt 0.01) and (abs(i_n) lt 0.01)
+
+let sd1_lo             = vdd_v - v(p1_lo)
+let sd1_hi             = vdd_v - v(p1_hi)
+let sd3_lo             = v(p1_lo) - v(gp_lo)
+let sd3_hi             = v(p1_hi) - v(gp_hi)
+let m3_lo              = sd3_lo - @n.xmp3_lo.nsg13_hv_pmos[vdss]
+let m3_hi              = sd3_hi - @n.xmp3_hi.nsg13_hv_pmos[vdss]
+let m1_lo              = sd1_lo - @n.xmp1_lo.nsg13_hv_pmos[vdss]
+let m1_hi              = sd1_hi - @n.xmp1_hi.nsg13_hv_pmos[vdss]
+let vcasp_drop_v       = vdd_v - v(vcasp_b)
+let mp1_vsd_min_v      = min(sd1_lo, sd1_hi)
+let mp1_vsd_max_v      = max(sd1_lo, sd1_hi)
+let mp3_sat_margin_mv  = 1000*min(m3_lo, m3_hi)
+let mp1_sat_margin_mv  = 1000*min(m1_lo, m1_hi)
+let gn_rep_err_mv      = 1000*(v(gn_rep_b) - v(gn_st))
+let gp_rep_err_mv      = 1000*(v(gp_rep_b) - v(gp_lo))
+let irep_ua            = 1e6*(@n.xb.xmnsp.nsg13_hv_nmos[ids] + abs(@n.xb.xmpsn.nsg13_hv_pmos[ids]))
 if running and settled
   echo "vcasp_drop_v = $&vcasp_drop_v"
   echo "mp1_vsd_min_v = $&mp1_vsd_min_v"
@@ -116,29 +117,33 @@ end
 * ---------------------------------------------------------------------------
 * Wake, supply ramp, supply current
 * ---------------------------------------------------------------------------
-save i(vidd_a) i(vunit_a) v(gn_rep_a) v(gp_rep_a) i(vidd_c) i(vunit_c)
+save i(vidd_a) i(vunit_a) v(gn_rep_a) v(gp_rep_a) v(vcasp_a) i(vidd_c) i(vunit_c)
 tran 10n 70u
 
 meas tran ia_end avg i(vunit_a) from=65u to=70u
 meas tran ic_end avg i(vunit_c) from=65u to=70u
 meas tran gn_end avg v(gn_rep_a) from=65u to=70u
 meas tran gp_end avg v(gp_rep_a) from=65u to=70u
+meas tran vc_end avg v(vcasp_a)  from=65u to=70u
 meas tran iq     avg i(vidd_a)  from=65u to=70u
 meas tran ipd    avg i(vidd_a)  from=5u  to=10u
 
-let err_a = abs(i(vunit_a)/ia_end - 1) - 0.01
-let err_c = abs(i(vunit_c)/ic_end - 1) - 0.01
-let err_r = max(abs(v(gn_rep_a) - gn_end), abs(v(gp_rep_a) - gp_end)) - 0.01
-let t_a = -1
-let t_c = -1
-let t_r = -1
+let err_a              = abs(i(vunit_a)/ia_end - 1) - 0.01
+let err_c              = abs(i(vunit_c)/ic_end - 1) - 0.01
+let err_r              = max(abs(v(gn_rep_a) - gn_end), abs(v(gp_rep_a) - gp_end)) - 0.01
+let err_v              = abs(v(vcasp_a) - vc_end) - 0.01
+let t_a                = -1
+let t_c                = -1
+let t_r                = -1
+let t_v                = -1
 meas tran t_a when err_a=0 fall=last
 meas tran t_c when err_c=0 fall=last
 meas tran t_r when err_r=0 fall=last
+meas tran t_v when err_v=0 fall=last
 
-let iref_ua = 1e6*ia_end
-let iq_ua   = 1e6*iq
-let pd_current_na = 1e9*ipd
+let iref_ua            = 1e6*ia_end
+let iq_ua              = 1e6*iq
+let pd_current_na      = 1e9*ipd
 echo "iref_ua = $&iref_ua"
 echo "iq_ua = $&iq_ua"
 echo "pd_current_na = $&pd_current_na"
@@ -157,6 +162,10 @@ end
 if t_r gt 0
   let rep_settle_us = 1e6*(t_r - 10u)
   echo "rep_settle_us = $&rep_settle_us"
+end
+if t_v gt 0
+  let vcasp_settle_us = 1e6*(t_v - 10u)
+  echo "vcasp_settle_us = $&vcasp_settle_us"
 end
 
 .endc
