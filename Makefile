@@ -8,7 +8,7 @@ CONFIG  := signoff/channel.toml
 JOBS    ?= $(shell nproc)
 CORNER  ?= typical
 
-.PHONY: all setup tables gmid frame bench crossings unit test signoff lock clean
+.PHONY: all setup tables gmid plots frame bench crossings unit test signoff lock clean
 
 all: test
 
@@ -36,6 +36,12 @@ tables: setup
 gmid: tables
 	$(PYTHON) scripts/gmid.py plot --table build/gmid --out doc/gmid.png
 
+# doc/frame.png is committed, so this target rewrites it
+plots: setup
+	$(SIGNOFF) sim $(CONFIG) frame --corner typical --out build/plots/frame
+	$(PYTHON) scripts/plot_frame.py build/plots/frame/spec/frame/typical/frame.dat --out doc/frame.png \
+	  --title "Frame at 100 nA, typical corner, schematic (make plots)"
+
 frame: setup
 	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
 
@@ -53,9 +59,11 @@ CROSS_BENCHES := block_cmi_core block_pd_clamp block_bias_ref block_level_shift 
 
 crossings: setup
 	@rm -rf build/crossings && mkdir -p build/crossings
+	@# a missed row is a result to record, so every bench runs and keeps its exit status
 	for bench in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) --samples 0 \
-	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || exit 1; \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1; \
+	  echo "$$bench: signoff sim exit status $$?" >> build/crossings/$$bench.txt; \
 	done
 	cat build/crossings/*.txt > build/crossings/summary.txt
 	@cat build/crossings/summary.txt

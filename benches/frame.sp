@@ -22,10 +22,13 @@ Cdet  dm   0   100f
 * column line
 Cline out  0   2p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 .control
-save v(out) v(rst) v(sel) v(det)
+set wr_vecnames
+set wr_singlescale
+save v(out) v(rst) v(sel) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
 tran 20n 190u
+wrdata frame.dat v(out) v(xdut.cap) v(det) v(xdut.gp) v(xdut.gn)
 
 * integration window from the control edges
 meas tran t_rst when v(rst)=0.6 fall=1

@@ -22,7 +22,7 @@ Cdet  dm   0   100f
 * column line
 Cline out  0   2p
 
-.options method=gear reltol=1e-4 abstol=1e-14
+.options method=gear reltol=1e-4 abstol=1e-14 itl1=1000
 .control
 save v(det) i(vin) i(vcapb)
 tran 50n 180u

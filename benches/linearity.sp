@@ -22,7 +22,7 @@ Cdet  dm   0   100f
 * column line
 Cline out  0   2p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 .control
 set wr_vecnames
 set wr_singlescale

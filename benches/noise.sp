@@ -41,7 +41,7 @@ Xbufcopy vdd 0 gcopy outcopy xdut.ibias_p xdut.pd_h col_buffer
 Vgcopy   gcopy 0 dc 0.6 ac 1
 Clcopy   outcopy 0 2p
 
-.options method=gear reltol=1e-4 abstol=1e-15
+.options method=gear reltol=1e-4 abstol=1e-15 itl1=1000
 .control
 set wr_vecnames
 set wr_singlescale

@@ -21,7 +21,7 @@ Cdet  det  0   100f
 * column line
 Cline out  0   2p
 
-.options method=gear reltol=1e-4 abstol=1e-15
+.options method=gear reltol=1e-4 abstol=1e-15 itl1=1000
 .control
 save i(vdd) i(vlog) v(vdd) v(vdd_logic) v(rst) v(sel)
 tran 20n 224u

@@ -33,7 +33,7 @@ Cdet  det  0   100f
 * column line
 Cline out  0   2p
 
-.options method=gear reltol=1e-4 abstol=1e-14
+.options method=gear reltol=1e-4 abstol=1e-14 itl1=1000
 .control
 set wr_vecnames
 set wr_singlescale

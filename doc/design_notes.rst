@@ -36,7 +36,41 @@ cause and fix. The figures come from the block bench
        by less than 0.1 %, because MP1 and MP2 stay saturated. vdd - vcasp of
        1.0 V lies inside the window (0.85 to 1.5 V) at every corner.
 
-2. Column buffer
+2. Reference and level shifter
+------------------------------
+
+The figures come from the block benches (benches/blocks/bias_ref.sp and
+benches/blocks/level_shift.sp) on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first vcasp generator left MP3 with 27 mV at the fast corner
+     - One PMOS diode plus a resistor drop that rises with temperature made
+       vdd - vcasp grow at fast, the wrong way, against a vdss of 121 mV.
+     - vdd - vcasp is the sum of two weak-inversion PMOS diodes in a stack,
+       which follows the PMOS threshold.
+   * - Level shifter leaked 4.4 nA at the fast corner
+     - A 1 um by 0.13 um LV pair and a wide inverter gave gate current and
+       subthreshold current in the off PMOS.
+     - Every LV device shrunk to about 0.07 um2 of switched-on gate in all,
+       1.1 nA at fast.
+   * - A failed operating point went unnoticed in the bias_ref bench
+     - At slow with vdd = 3.6 V the operating point failed and ngspice
+       started from a transient, so the 5 nA stand-ins had not settled and
+       gn_rep_err read 107 mV.
+     - itl1 = 1000, and the bench checks that every stand-in carries its own
+       current within 1 % before it prints the operating-point figures.
+   * - Strong-inversion reference spread
+     - A beta multiplier in strong inversion on rhigh spreads 0.4 to 3 times
+       typical current over the corners.
+     - Weak-inversion beta multiplier (K = 8) on rppd, 0.77 to 1.32 times.
+
+3. Column buffer
 ----------------
 
 .. list-table::
@@ -57,7 +91,7 @@ cause and fix. The figures come from the block bench
      - scripts/gmid.py writes absolute OSDI paths and sets PDK=ihp-sg13g2 for
        its own ngspice run.
 
-3. Channel benches
+4. Channel benches
 ------------------
 
 .. list-table::
@@ -78,3 +112,11 @@ cause and fix. The figures come from the block bench
      - The noise bench adds it from a copy of the buffer on the channel's
        bias line. The stretch row is missed (1,146 electrons at typical and
        85 C, schematic) and stays printed.
+   * - The sleep operating point of the frame benches converged only by
+       ngspice's transient fallback
+     - In sleep many nodes are held only through off devices (MP6's drain,
+       the reference's internal nodes), and gmin and source stepping gave
+       up within the default iteration limit. The fallback gave the right
+       latch states, but a metastable latch would have gone unseen.
+     - The transient benches set itl1 = 1000, and the operating point then
+       converges directly.

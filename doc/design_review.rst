@@ -56,9 +56,9 @@ severity, the fix taken and the bench and row that cover it.
      - Follower headroom at 3.0 V, ss, -20 C with the bcs capacitor needs
        abs(V_GS) of the follower below 1.4 V.
      - minor
-     - Follower sized for the limit at slow.
-     - col_buffer block bench (vgs_max_v); crossing runs before the corners
-       close (not run yet, listed in signoff/pending)
+     - Follower sized for the limit, abs(V_GS) 0.82 V at 8 uA at slow.
+     - col_buffer block bench (vgs_max_v) at slow and at the slow_bcs
+       crossing (make crossings)
    * - R7
      - The det clamp conducts when det dips below -V_T during start-up.
      - minor
@@ -77,7 +77,8 @@ severity, the fix taken and the bench and row that cover it.
    * - R10
      - Reference current spread on rhigh, 0.4 to 3 times typical.
      - minor
-     - Start-up and slew budgeted at slow.
+     - Weak-inversion beta multiplier on rppd, 0.77 to 1.32 times typical
+       current. Start-up and slew still checked at slow.
      - startup bench, row reference_startup; wake bench, row wake_time
    * - R11
      - A free-running 10 MHz clock in the sequencer costs sleep current.
@@ -87,8 +88,9 @@ severity, the fix taken and the bench and row that cover it.
    * - R12
      - Level shifter at vdd_logic = 1.08 V against vdd = 3.6 V.
      - minor
-     - Crossing run.
-     - level_shift block bench at slow with vdd = 3.6 V
+     - Small LV pair against weak cross-coupled PMOS. 3.9 ns rising and
+       5.2 ns falling at the crossing.
+     - level_shift block bench at the slow_high crossing (make crossings)
    * - R13
      - Low-shunt detector (250 kOhm) loses efficiency at low current.
      - minor
@@ -98,8 +100,9 @@ severity, the fix taken and the bench and row that cover it.
      - The 5 nA replica cannot charge gn and gp during wake. gp needs
        1.25 pC, and 5 nA gives 0.125 pC in 25 us.
      - serious
-     - Replica runs at about 1 uA with scaled devices that keep the 5 nA
-       gate voltages.
+     - Replica runs at 0.5 uA (gp side) and 0.25 uA (gn side) with devices
+       scaled at L = 1 um that keep the 5 nA gate voltages within 16 mV. It
+       presets gn and gp within 10 mV in 7.8 us at slow.
      - bias_ref block bench (rep_settle_us); startup bench, row
        loop_startup
    * - S2
@@ -107,5 +110,6 @@ severity, the fix taken and the bench and row that cover it.
        and gn time constants are 17 us and 7 us, and the loop starts from
        the replica's current.
      - serious
-     - Reset lengthened to 150 us. The wake limit stays at 100 nA.
+     - Reset lengthened to 150 us, so a frame is 185 us from wake. The wake
+       limit stays at 100 nA.
      - startup bench, row loop_startup; linearity bench at 5 nA

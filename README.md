@@ -1,0 +1,95 @@
+# CMI column readout channel
+
+The column readout channel of a snapshot mid-wave infrared imager on IHP
+SG13G2. It reads a photovoltaic detector by current mirroring integration
+(CMI): an NMOS pair and a high-swing cascode PMOS mirror close a current
+feedback loop that holds the detector within a few millivolts of zero bias and
+copies its current onto a 1.5 pF cap_cmim integration capacitor. A PMOS
+source follower drives the 2 pF column line. Between frames the channel is
+powered down, and a replica of the loop presets the mirror gates on wake.
+Every block is a hand-written SPICE subcircuit of the kit's 3.3 V devices,
+except the input devices of the level shifters.
+
+```
+                     vdd (3.0 to 3.6 V)
+  pd pre rst sel ─── level_shift x4 ─── pd_h/pd_hb, pre_h/pre_hb, rst_h, sel_h
+  (1.2 V logic)
+                     bias_ref ─── ibias_p, vcasp, gn_rep, gp_rep
+                     (weak-inversion beta multiplier, start-up, loop replica)
+
+  det ──┬── cmi_core: MN1 ─ MP1/MP3 ═ MP2/MP4 ─ MN2,  MP5/MP6 ─ sel ─┬─ cap ── col_buffer ── out (2 pF)
+        │                                              Cint 1.5 pF ═ rst
+        │                                                   cap_b ── vss
+     pd_clamp (det, gn, gp to the rails in sleep; gn, gp to the replica in pre)
+```
+
+| Block | File | Ports |
+|---|---|---|
+| cmi_core | cells/cmi_core.spice | vdd vss det cap cap_b gn gp vcasp sel_h rst_h |
+| pd_clamp | cells/pd_clamp.spice | vdd vss det gn gp gn_rep gp_rep pd_h pd_hb pre_h pre_hb |
+| bias_ref | cells/bias_ref.spice | vdd vss pd_h pd_hb ibias_p vcasp gn_rep gp_rep |
+| col_buffer | cells/col_buffer.spice | vdd vss cap out ibias_p pd_h |
+| level_shift | cells/level_shift.spice | vdd vdd_logic vss in out outb |
+| channel (top) | cells/channel.spice | vdd vdd_logic vss det out pd pre rst sel cap_b |
+
+A frame runs sleep, wake (25 us, replica preset), reset (150 us), integrate
+(8 us) and sample (2 us). The benches drive it from 1.2 V sources through
+1 kOhm until the sequencer exists.
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/channel.toml`
+(the `make test` of RESULTS_RUN), on the schematic: no block is drawn yet.
+Corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives)
+and fast (ff, 3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed
+mismatch samples at each corner, and the worst sample is given.
+
+RESULTS_TABLE
+
+The stretch row read_noise gates nothing and is missed. Its estimate adds
+the mirrored current's noise from .noise, weighted by the 8 us window, kTC of
+the measured Cint, and the column buffer's own noise on the 2 pF line taken
+from 1 Hz, which is the largest term. Open rows and parts not built yet are
+listed in signoff/pending, which CI prints.
+
+## Tools
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off. Its last line is the verdict, and only
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the
+  pending list.
+- ngspice 45 with the OSDI models of the IHP SG13G2 kit, found through
+  `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+- Python 3 with the packages of requirements.txt, which `make` installs.
+
+## Use
+
+Two commands do all the set-up on a fresh machine. The first runs one whole
+frame of the channel at the typical corner and prints its figures, and the
+second runs the tests, the gm/ID sweep and the whole sign-off:
+
+```
+make frame
+make test
+```
+
+Other targets: `make bench BENCH=wake CORNER=slow` runs one bench at one
+corner, `make gmid` redraws doc/gmid.png from a fresh gm/ID sweep, and
+`make crossings` runs each block's bench and the frame at the crossings of
+the specification's ranges (recorded in doc/crossings.rst).
+
+CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
+`make test` and ends with signoff's verdict. CI_TIME
+
+## Documents
+
+- doc/design_review.rst, the review of the plan and the run that covers
+  each finding
+- doc/design_notes.rst, each design failure met with its cause and fix
+- doc/crossings.rst, the crossing runs
+- doc/gmid.png, gm/ID of the HV devices, drawn by `scripts/gmid.py plot`
+  from the table that `scripts/gmid.py sweep` makes (`make gmid`)
+- doc/frame.png, one frame at 100 nA at the typical corner on the
+  schematic, drawn by `scripts/plot_frame.py` from the frame bench
+  (`make plots`)
