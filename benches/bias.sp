@@ -1,4 +1,7 @@
+channel detector bias testbench
+* ==========================================================================
 * bias.sp : detector bias over photocurrent, 5 to 200 nA
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 
 * supplies

@@ -1,4 +1,7 @@
+channel frame testbench
+* ==========================================================================
 * frame.sp : one whole frame of the channel at 100 nA
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/lib/frame_ctrl.sp
 

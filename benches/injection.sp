@@ -1,4 +1,7 @@
+channel injection efficiency testbench
+* ==========================================================================
 * injection.sp : injection efficiency at 10 nA into 20 MOhm, from sleep
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/lib/frame_ctrl.sp
 

@@ -1,4 +1,7 @@
+channel linearity testbench
+* ==========================================================================
 * linearity.sp : frames from sleep at seven currents, 5 to 220 nA
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/lib/frame_ctrl.sp
 

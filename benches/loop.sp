@@ -1,4 +1,7 @@
+channel loop gain testbench
+* ==========================================================================
 * loop.sp : loop gain A at 5, 100 and 200 nA with gn held
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 
 * supplies

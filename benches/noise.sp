@@ -1,4 +1,7 @@
+channel read noise testbench
+* ==========================================================================
 * noise.sp : read noise estimate at 5 nA from .noise plus kTC
+* ==========================================================================
 * ngspice has no periodic noise analysis, so the mirrored current's noise is
 * taken from .noise in the reset state and weighted by the integration
 * window. kTC is added from Cint measured in the same deck, and the column
@@ -73,5 +76,6 @@ setscale index
 let cint[0] = $c_text
 let buffer_noise_v[0] = $buffer_text
 wrdata cint.dat cint buffer_noise_v
+echo "note: read noise is an estimate from .noise plus kTC, not a transient noise run"
 .endc
 .end

@@ -1,4 +1,7 @@
+channel power testbench
+* ==========================================================================
 * power.sp : supply current in power-down and power while integrating 200 nA
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/lib/frame_ctrl.sp
 

@@ -1,4 +1,7 @@
+channel start-up testbench
+* ==========================================================================
 * startup.sp : reference start-up from power-up and from wake, loop start-up
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 
 * supplies, vdd ramped from zero

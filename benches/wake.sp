@@ -1,4 +1,7 @@
+channel wake testbench
+* ==========================================================================
 * wake.sp : wake from power-down to mirrored current within 1 % at 100 nA
+* ==========================================================================
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/lib/frame_ctrl.sp
 

@@ -39,12 +39,38 @@ A frame runs sleep, wake (25 us, replica preset), reset (150 us), integrate
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/channel.toml`
-(the `make test` of RESULTS_RUN), on the schematic: no block is drawn yet.
+(`make test` on 2026-12-21, the run that closed this README), on the schematic: no block is drawn yet.
 Corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives)
 and fast (ff, 3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed
 mismatch samples at each corner, and the worst sample is given.
 
-RESULTS_TABLE
+The table lists every row of the specification, its limit, the worst figure
+over the corners (and samples) and where it occurred.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| charge_capacity | at least 1.0e7 e- | 1.063e7 e- | typical | met, schematic |
+| integral_nonlinearity | at most 0.5 % FS | 0.036 % FS | fast | met, schematic |
+| detector_bias_high | -5 to 5 mV | -1.83 mV | typical, sample 13 | met, schematic |
+| detector_bias_low | -5 to 5 mV | -2.05 mV | typical, sample 13 | met, schematic |
+| injection_efficiency | at least 97 % | 99.07 % | typical, sample 13 | met, schematic |
+| no_latch | at most 0 | 0 in every sample | all corners | met, schematic |
+| loop_gain | at most 0.99 | 0.961 | fast, sample 1 | met, schematic |
+| reference_startup | at most 20 us | 2.02 us | slow | met, schematic |
+| loop_startup | -5 to 5 mV | -1.27 mV | typical | met, schematic |
+| wake_time | at most 50 us | 35.0 us | fast | met, schematic |
+| powerdown_current | at most 100 nA | 5.6 nA | fast (the only corner of the row) | met, schematic |
+| active_power | at most 100 uW | 38.7 uW | typical (the only corner of the row) | met, schematic |
+| function_typical | 4.8 to 5.87 MOhm | 5.11 MOhm | typical | met, schematic |
+| function_corners | 4.27 to 6.4 MOhm | 4.65 MOhm (5.71 at fast) | slow | met, schematic |
+| model_agreement | at most 2 % | not measured | | open, model not built |
+| read_noise (stretch) | at most 1,000 e- rms | 1,221 e- rms (1,142 at typical) | slow at 85 C | missed, schematic estimate |
+| sequencer_failures | at most 0 | not measured | | open, sequencer not built |
+| sequencer_checks | at least 50 | not measured | | open, sequencer not built |
+| sequencer_reset | at most 0 | not measured | | open, sequencer not built |
+| flow_setup_slack | at least 0 ns | not measured | | open, flow not built |
+| flow_hold_slack | at least 0 ns | not measured | | open, flow not built |
+| flow_violations | at most 0 | not measured | | open, flow not built |
 
 The stretch row read_noise gates nothing and is missed. Its estimate adds
 the mirrored current's noise from .noise, weighted by the 8 us window, kTC of
@@ -80,7 +106,7 @@ corner, `make gmid` redraws doc/gmid.png from a fresh gm/ID sweep, and
 the specification's ranges (recorded in doc/crossings.rst).
 
 CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
-`make test` and ends with signoff's verdict. CI_TIME
+`make test` and ends with signoff's verdict. On this 8-core machine `make test` took 5 min 43 s (34 min of CPU), so a 2-core machine needs about 20 min.
 
 ## Documents
 
