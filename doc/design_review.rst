@@ -7,7 +7,9 @@ Design review of the channel plan
 The plan was reviewed before circuit design by working concrete cases by hand
 through it. No simulation was run in the review. A second reading of the plan
 added the cases S1 and S2. The table below gives each failing case, its
-severity, the fix taken and the bench and row that cover it.
+severity, the fix taken and the bench and row that cover it. Figures in the
+Fix column come from the block benches and from ``make crossings`` of
+2026-12-21, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +102,8 @@ severity, the fix taken and the bench and row that cover it.
      - The 5 nA replica cannot charge gn and gp during wake. gp needs
        1.25 pC, and 5 nA gives 0.125 pC in 25 us.
      - serious
-     - Replica runs at 0.5 uA (gp side) and 0.25 uA (gn side) with devices
+     - Held by the charge count alone, not simulated with a 5 nA replica.
+       Replica runs at 0.5 uA (gp side) and 0.25 uA (gn side) with devices
        scaled at L = 1 um that keep the 5 nA gate voltages within 16 mV. It
        presets gn and gp within 10 mV in 7.8 us at slow.
      - bias_ref block bench (rep_settle_us); startup bench, row
@@ -112,4 +115,38 @@ severity, the fix taken and the bench and row that cover it.
      - serious
      - Reset lengthened to 150 us, so a frame is 185 us from wake. The wake
        limit stays at 100 nA.
-     - startup bench, row loop_startup; linearity bench at 5 nA
+     - startup bench, row loop_startup; linearity bench at 5 nA. A copy of
+       the startup bench with a 25 us reset gave -5.07 mV at slow and
+       +3.1 mV at fast (schematic), so the case held.
+
+2. Changes to the plan
+----------------------
+
+Design work changed the plan in the points below. They have not yet had an
+independent review of their own, which signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - pd_clamp takes pd_hb and pre_hb
+     - gp sits 0.3 to 0.8 V below vdd, so its clamp and preset switches are
+       PMOS and need the complements, which the level shifters provide.
+   * - The channel brings cap_b out as a port
+     - Benches return it to vss through their own 0 V source to read the
+       integrated charge.
+   * - A = 0.931 instead of 0.95
+     - Impact ionisation lifts A by about 0.015 at the fast corner and
+       3.6 V. MP2 and MP4 take 2.45 um fingers.
+   * - Weak-inversion beta multiplier on rppd
+     - 0.77 to 1.32 times typical current over the corners, against 0.4 to
+       3 times for strong inversion on rhigh.
+   * - vcasp from two stacked weak-inversion PMOS diodes
+     - It follows the PMOS threshold over corners and temperature.
+   * - Replica at 0.5 and 0.25 uA, reset of 150 us
+     - Cases S1 and S2.
+   * - Follower gain 0.999 instead of 0.97
+     - The follower's bulk is tied to its own source, so the transimpedance
+       is 5.11 MOhm at typical, within the function rows' windows.

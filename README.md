@@ -39,7 +39,7 @@ A frame runs sleep, wake (25 us, replica preset), reset (150 us), integrate
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/channel.toml`
-(`make test` on 2026-12-21, the run that closed this README), on the schematic: no block is drawn yet.
+(`make test` on 2026-12-21), on the schematic: no block is drawn yet.
 Corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives)
 and fast (ff, 3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed
 mismatch samples at each corner, and the worst sample is given.
