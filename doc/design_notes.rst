@@ -106,12 +106,13 @@ benches/blocks/level_shift.sp) on the schematic.
      - The detector source carries ``ac 1``. The bench's buffer copy has its
        own AC source at its gate.
    * - The read-noise estimate first left out the column buffer
-     - The follower's noise on the 2 pF line is about 90 uV rms integrated
-       from 1 Hz, about 840 electrons referred to Cint at 85 C, more than the
-       mirror's own noise.
+     - The follower's noise on the 2 pF line, integrated from 1 Hz, is
+       831 electrons referred to Cint at 85 C, more than the mirror's own
+       569 electrons (noise bench, typical at 85 C, schematic, make test of
+       2026-12-21).
      - The noise bench adds it from a copy of the buffer on the channel's
-       bias line. The stretch row is missed (1,146 electrons at typical and
-       85 C, schematic) and stays printed.
+       bias line. The stretch row is missed (1,142 electrons at typical and
+       1,221 at slow, both at 85 C) and stays printed.
    * - The sleep operating point of the frame benches converged only by
        ngspice's transient fallback
      - In sleep many nodes are held only through off devices (MP6's drain,
