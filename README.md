@@ -106,7 +106,7 @@ corner, `make gmid` redraws doc/gmid.png from a fresh gm/ID sweep, and
 the specification's ranges (recorded in doc/crossings.rst).
 
 CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
-`make test` and ends with signoff's verdict. On this 8-core machine `make test` took 5 min 43 s (35 min of CPU), so a 2-core machine needs about 20 min. `.ci/run` on a fresh clone with an empty HOME took 10 min 7 s, while a second sign-off run shared the machine for its first half.
+`make test` and ends with signoff's verdict. On this 8-core machine `make test` took 5 min 43 s (35 min of CPU), so a 2-core machine needs about 20 min. `.ci/run` on a fresh clone with an empty HOME took 5 min 49 s, package installs included.
 
 ## Documents
 
