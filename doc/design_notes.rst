@@ -20,7 +20,8 @@ cause and fix. The figures come from the block bench
        lifts A from 0.953 at 3.0 V to 0.967 at 3.6 V, so a 19 to 20 ratio of
        2.5 um fingers left 2.8 sigma to 0.99.
      - MP2 and MP4 take 2.45 um fingers, so A is 0.931 by geometry. The
-       loop bench then gives 0.963 as the worst of 15 samples at fast.
+       channel's loop bench then gives 0.961 as the worst of 15 samples at
+       fast (make test of 2026-12-21, schematic).
    * - det clamp took photocurrent during wake
      - With w = 1 um and l = 10 um, the off clamp drew 291 pA at the fast
        corner when det dipped to -0.2 V at high photocurrent.
