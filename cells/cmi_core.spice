@@ -13,22 +13,22 @@ Xmn2  gn    gn     vss    vss  sg13_hv_nmos  w=40u     l=10u    ng=4   ; WL 400 
 * ---------------------------------------------------------------------------
 * High-swing cascode mirror
 * ---------------------------------------------------------------------------
-* With vcasp 1.0 V below vdd, MP3 leaves saturation at 5 nA in the fast
-* corner. A and N move by less than 0.1 % there, because MP1 and MP2 stay
-* saturated and MP4 and MP6 keep their full drain voltage.
-Xmp1  p1    gp     vdd    vdd  sg13_hv_pmos  w=50u     l=10u    ng=20  ; gm/ID 25 /V at 5 nA, 19 /V at 220 nA, table hv_pmos L=10u
-Xmp3  gp    vcasp  p1     vdd  sg13_hv_pmos  w=50u     l=2u     ng=20  ; cascode, Vsg 0.54 V at 220 nA, table hv_pmos L=2u
-* MP2 and MP4 have 2.45 um fingers, so A is 0.931 by geometry. Impact
-* ionisation in MN1 and MP4 lifts A by about 0.015 at the fast corner and
-* 3.6 V, and with 2.5 um fingers one sample in 15 reached 0.981.
-Xmp2  p2    gp     vdd    vdd  sg13_hv_pmos  w=46.55u  l=10u    ng=19  ; A = 0.931, sigma(A) 0.9 % at 5 nA with WL 466 um2
-Xmp4  gn    vcasp  p2     vdd  sg13_hv_pmos  w=46.55u  l=2u     ng=19  ; same finger width as MP2
+* MP1 to MP6 are one unit finger, 1.7 um by 10 um, and A is the count ratio
+* 28/30. The cascodes are the same unit, so the two rows share one pitch.
+* At ff and 85 C no single vcasp saturates both MP3 at 5 nA and MP1 at
+* 220 nA; bias_ref splits the shortfall, and A moves by less than 0.1 %.
+Xmp1  p1    gp     vdd    vdd  sg13_hv_pmos  w=51u     l=10u    ng=30  ; gm/ID 25 /V at 5 nA, 19 /V at 220 nA, table hv_pmos L=10u
+Xmp3  gp    vcasp  p1     vdd  sg13_hv_pmos  w=51u     l=10u    ng=30  ; unit cascode, Vsg 0.65 V at 220 nA typical
+* Impact ionisation in MN1 and MP4 lifts A by about 0.015 at the fast
+* corner and 3.6 V, so the ratio sits near 0.93 rather than 0.95.
+Xmp2  p2    gp     vdd    vdd  sg13_hv_pmos  w=47.6u   l=10u    ng=28  ; A = 28/30, sigma(A) 0.9 % at 5 nA with WL 476 um2
+Xmp4  gn    vcasp  p2     vdd  sg13_hv_pmos  w=47.6u   l=10u    ng=28  ; same count as MP2, equal current density
 
 * ---------------------------------------------------------------------------
 * Output copy, N = 1
 * ---------------------------------------------------------------------------
-Xmp5  p5    gp     vdd    vdd  sg13_hv_pmos  w=50u     l=10u    ng=20  ; unit copy of MP1
-Xmp6  pout  vcasp  p5     vdd  sg13_hv_pmos  w=50u     l=2u     ng=20  ; copy of MP3, output flat within 0.16 % up to 1.3 V on cap
+Xmp5  p5    gp     vdd    vdd  sg13_hv_pmos  w=51u     l=10u    ng=30  ; same count as MP1
+Xmp6  pout  vcasp  p5     vdd  sg13_hv_pmos  w=51u     l=10u    ng=30  ; same count as MP3, output flat up to 1.3 V on cap
 
 * ---------------------------------------------------------------------------
 * Select, reset and integration capacitor

@@ -7,10 +7,11 @@
 * ---------------------------------------------------------------------------
 * Sleep clamps
 * ---------------------------------------------------------------------------
-* The det clamp is a 20 um stack because det falls to about -0.1 V during
-* wake at high photocurrent, and the off clamp must not take part of it.
-Xmdet1  det   pd_h    dmid    vss  sg13_hv_nmos  w=0.5u  l=10u   ng=1  ; 58 pA at det = -0.2 V, fast corner
-Xmdet2  dmid  pd_h    vss     vss  sg13_hv_nmos  w=0.5u  l=10u   ng=1  ; 150 kOhm for the stack, 33 mV at 220 nA in sleep
+* det stays clamped through wake and is released with the replica preset,
+* when the loop already carries its 5 nA point, so det no longer dips and
+* short clamps serve. Each puts under 1 fC of channel charge on det.
+Xmdet   det   pd_h    vss     vss  sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ; sleep, 9 kOhm, 2 mV at 220 nA
+Xmdetw  det   pre_h   vss     vss  sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ; wake, holds det across the pd edge
 Xmgn    gn    pd_h    vss     vss  sg13_hv_nmos  w=0.5u  l=1u    ng=1  ; 7 kOhm, 0.7 pA off at 85 C
 Xmgp    gp    pd_hb   vdd     vdd  sg13_hv_pmos  w=0.5u  l=1u    ng=1  ; 20 kOhm, 1.9 pA off at 85 C
 

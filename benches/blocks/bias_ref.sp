@@ -56,11 +56,11 @@ Vpdhb_b   pd_hb_b   0          {vdd}
 Xb        vdd_b 0 pd_h_b pd_hb_b ibias_b vcasp_b gn_rep_b gp_rep_b bias_ref
 
 * MP1 and MP3 at the two ends of the photocurrent range
-Xmp1_lo   p1_lo     gp_lo      vdd_b  vdd_b  sg13_hv_pmos  w=50u  l=10u  ng=20
-Xmp3_lo   gp_lo     vcasp_b    p1_lo  vdd_b  sg13_hv_pmos  w=50u  l=2u   ng=20
+Xmp1_lo   p1_lo     gp_lo      vdd_b  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
+Xmp3_lo   gp_lo     vcasp_b    p1_lo  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
 Isink_lo  gp_lo     0          5n
-Xmp1_hi   p1_hi     gp_hi      vdd_b  vdd_b  sg13_hv_pmos  w=50u  l=10u  ng=20
-Xmp3_hi   gp_hi     vcasp_b    p1_hi  vdd_b  sg13_hv_pmos  w=50u  l=2u   ng=20
+Xmp1_hi   p1_hi     gp_hi      vdd_b  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
+Xmp3_hi   gp_hi     vcasp_b    p1_hi  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
 Isink_hi  gp_hi     0          220n
 
 * MN2 at 5 nA, A = 0.95

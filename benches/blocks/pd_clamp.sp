@@ -59,7 +59,7 @@ alter vpdh dc = 0
 alter vpdhb dc = $vddv
 alter vpreh dc = $vddv
 alter vprehb dc = 0
-alter vdet dc = 0
+alter vdet dc = 10m
 alter vgnr dc = 0.45
 alter vgn dc = 0.46
 let tmp = $vddv - 0.65
@@ -69,6 +69,8 @@ alter vgp dc = $&tmp
 op
 let r4 = 10m / abs(i(vgn)) / 1000
 let r5 = 10m / abs(i(vgp)) / 1000
+let r6 = 10m / abs(i(vdet)) / 1000
+echo "ron_pre_det_kohm = $&r6"
 echo "ron_pre_gn_kohm = $&r4"
 echo "ron_pre_gp_kohm = $&r5"
 
