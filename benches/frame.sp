@@ -29,23 +29,11 @@ Cline out  0   2p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(out) v(rst) v(sel) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
+save v(out) v(rst) v(sel) i(vcapb) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
 tran 20n 190u
-wrdata frame.dat v(out) v(xdut.cap) v(det) v(xdut.gp) v(xdut.gn)
 
-* integration window from the control edges
-meas tran t_rst when v(rst)=0.6 fall=1
-meas tran t_sel when v(sel)=0.6 fall=1
-let t_start = t_rst + 100n
-let t_end = 190u - 10n
-meas tran v_start find v(out) at=$&t_start
-meas tran v_end find v(out) at=$&t_end
-meas tran vdet_int avg v(det) from=$&t_rst to=$&t_sel
-
-let iph = @idet[dc]
-let transimpedance_mohm = (v_end - v_start) / iph / 1e6
-let swing_v = v_end - v_start
-let vdet_mv = vdet_int * 1000
-print transimpedance_mohm swing_v vdet_mv
+* record for the window measurement and the frame plot
+let iph = 0 * time + @idet[dc]
+wrdata frame.dat v(out) v(rst) v(sel) i(vcapb) iph v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
 .endc
 .end

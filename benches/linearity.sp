@@ -31,13 +31,6 @@ set wr_vecnames
 set wr_singlescale
 save v(out) v(rst) v(sel) i(vcapb)
 
-* results, one row per current
-setplot new
-set results = $curplot
-let iph = vector(7)
-let vstep = vector(7)
-let qint = vector(7)
-setscale iph
 let currents = vector(7)
 let currents[0] = 5n
 let currents[1] = 20n
@@ -47,32 +40,18 @@ let currents[4] = 150n
 let currents[5] = 200n
 let currents[6] = 220n
 
-* one frame from sleep per current
+* one frame from sleep per current, one record each
 let k = 0
 while k < 7
   let current_now = currents[k]
   set current_text = $&current_now
+  set record = linearity_{$&k}.dat
   alter idet dc = $current_text
   tran 20n 190u
-  meas tran t_rst when v(rst)=0.6 fall=1
-  meas tran t_sel when v(sel)=0.6 fall=1
-  let t_start = t_rst + 100n
-  let t_end = 190u - 10n
-  meas tran v_start find v(out) at=$&t_start
-  meas tran v_end find v(out) at=$&t_end
-  meas tran q_window integ i(vcapb) from=$&t_rst to=$&t_sel
-  let step_now = v_end - v_start
-  set step_text = $&step_now
-  set charge_text = $&q_window
+  let iph = 0 * time + @idet[dc]
+  wrdata $record v(out) v(rst) v(sel) i(vcapb) iph
   destroy $curplot
-  setplot $results
-  let iph[k] = $current_text
-  let vstep[k] = $step_text
-  let qint[k] = $charge_text
   let k = k + 1
 end
-
-print iph vstep qint
-wrdata linearity.dat vstep qint
 .endc
 .end

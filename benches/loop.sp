@@ -42,6 +42,7 @@ let currents[0] = 5n
 let currents[1] = 100n
 let currents[2] = 200n
 let gains = vector(3)
+let carried = vector(3)
 
 * closed loop, then gn forced to its own operating point
 let k = 0
@@ -49,12 +50,18 @@ while k < 3
   let current_now = currents[k]
   let current_step = current_now * 0.02
   alter rhold = 1e15
-  alter idet dc = $&current_now
+  set current_text = $&current_now
+  alter idet dc = $current_text
   op
   let gn_now = v(xdut.gn)
   set gn_text = $&gn_now
+  let ratio_now = i(vcapb) / $current_text
+  let bias_now = v(det)
+  set ratio_text = $&ratio_now
+  set bias_text = $&bias_now
   destroy $curplot
   setplot $results
+  let carried[k] = (abs($ratio_text - 1) lt 0.1) and (abs($bias_text) lt 0.05)
   alter vhold dc = $gn_text
   alter rhold = 1
   op
@@ -73,10 +80,19 @@ while k < 3
   let k = k + 1
 end
 
-let gain_max = vecmax(gains)
+* A is printed only where the loop carries the detector current. The
+* window is 10 %, because junction leakage at 85 C adds about 0.3 nA to
+* the mirrored current at 5 nA.
 let gain_5n = gains[0]
 let gain_100n = gains[1]
 let gain_200n = gains[2]
-print gain_max gain_5n gain_100n gain_200n
+print gain_5n gain_100n gain_200n
+print carried
+if vecmin(carried) gt 0.5
+  let gain_max = vecmax(gains)
+  print gain_max
+else
+  echo "loop: the loop does not carry the detector current, no gain_max"
+end
 .endc
 .end

@@ -1,16 +1,33 @@
 channel power testbench
 * ==========================================================================
-* power.sp : supply current in power-down and power while integrating 200 nA
+* power.sp : power-down current before and after a frame, active power
 * ==========================================================================
 .include $ROOT/cells/channel.spice
-.include $ROOT/benches/lib/frame_ctrl.sp
 
 * supplies
 Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
-* controls, 40 us of sleep before the frame
-Xseq  pd pre rst sel  frame_ctrl  tsleep=40u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+* controls
+* Sleep to 40 us, wake 25 us, reset 150 us, integrate 8 us and sample 2 us,
+* then pd and rst are asserted again at 225 us. The sleep before the frame is
+* read from 20 to 40 us and the sleep after it from 245 to 265 us. By 245 us
+* the charge left on Cint, det, gn and gp adds less than 1 % to the sleep
+* current at the fast corner, and about 30 pA at typical.
+.param tedge = 1n
+.param tpd = 40u
+.param tpre = 65u
+.param trst = 215u
+.param tsel = 223u
+.param tback = 225u
+Vpd   pd_s   0  PWL(0 {vdd_logic}  {tpd} {vdd_logic}  {tpd+tedge} 0  {tback} 0  {tback+tedge} {vdd_logic})
+Vpre  pre_s  0  PWL(0 0  {tpd} 0  {tpd+tedge} {vdd_logic}  {tpre} {vdd_logic}  {tpre+tedge} 0)
+Vrst  rst_s  0  PWL(0 {vdd_logic}  {trst} {vdd_logic}  {trst+tedge} 0  {tback} 0  {tback+tedge} {vdd_logic})
+Vsel  sel_s  0  PWL(0 0  {tpd} 0  {tpd+tedge} {vdd_logic}  {tsel} {vdd_logic}  {tsel+tedge} 0)
+Rpd   pd_s   pd   1k
+Rpre  pre_s  pre  1k
+Rrst  rst_s  rst  1k
+Rsel  sel_s  sel  1k
 
 * channel, capacitor return through the charge probe
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -26,19 +43,15 @@ Cline out  0   2p
 
 .options method=gear reltol=1e-4 abstol=1e-15 itl1=1000
 .control
-save i(vdd) i(vlog) v(vdd) v(vdd_logic) v(rst) v(sel)
-tran 20n 224u
+set wr_vecnames
+set wr_singlescale
+save i(vdd) i(vlog) i(vpd) i(vpre) i(vrst) i(vsel) v(vdd) v(vdd_logic) v(pd) v(rst) v(sel) i(vcapb)
+tran 20n 265u
 
-* both supplies
-let i_supply = -i(vdd) - i(vlog)
+* supply current with the control sources, and supply power
+let i_total = -i(vdd) - i(vlog) + abs(i(vpd)) + abs(i(vpre)) + abs(i(vrst)) + abs(i(vsel))
 let p_supply = -i(vdd) * v(vdd) - i(vlog) * v(vdd_logic)
-meas tran i_sleep avg i_supply from=20u to=40u
-meas tran t_rst when v(rst)=0.6 fall=1
-meas tran t_sel when v(sel)=0.6 fall=1
-meas tran p_active avg p_supply from=$&t_rst to=$&t_sel
-
-let pd_current_na = i_sleep * 1e9
-let active_uw = p_active * 1e6
-print pd_current_na active_uw
+let iph = 0 * time + @idet[dc]
+wrdata power.dat i_total p_supply v(pd) v(rst) v(sel) i(vcapb) iph
 .endc
 .end

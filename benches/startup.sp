@@ -40,15 +40,27 @@ Cline out  0   2p
 .control
 set wr_vecnames
 set wr_singlescale
-save i(vprobe) v(det) v(rst)
+save i(vprobe) v(det) v(rst) i(vcapb)
 tran 20n 256u
 let iprobe = i(vprobe)
 wrdata startup.dat iprobe
 
+* detector bias and mirrored current at the end of reset
 meas tran t_rst when v(rst)=0.6 fall=1
 let t_read = t_rst - 10n
 meas tran v_det_reset find v(det) at=$&t_read
-let loop_vdet_mv = v_det_reset * 1000
-print loop_vdet_mv
+meas tran i_mirror_reset find i(vcapb) at=$&t_read
+
+* The bias is printed only where the loop carries the detector current.
+* The window is 10 %, because junction leakage at 85 C adds about 0.3 nA
+* to the mirrored current at 5 nA.
+let carried_ratio = i_mirror_reset / @idet[dc]
+print carried_ratio
+if abs(carried_ratio - 1) lt 0.1
+  let loop_vdet_mv = v_det_reset * 1000
+  print loop_vdet_mv
+else
+  echo "startup: the loop does not carry the detector current at the end of reset, no loop_vdet_mv"
+end
 .endc
 .end

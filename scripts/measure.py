@@ -11,6 +11,7 @@ import numpy as np
 
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
+HOLD_FRACTION = 0.1
 
 
 class DataError(Exception):
@@ -93,9 +94,10 @@ def endpoint_inl(current, output):
     return float(np.max(np.abs(output - line)) / abs(full_scale) * 100.0)
 
 
-def settle_time(time, signal, start, tol=0.01, final=None):
+def settle_time(time, signal, start, tol=0.01, final=None, hold=0.0):
     """Time from start until the signal stays within tol (relative) of its
-    final value, which is its last sample unless given."""
+    final value, which is its last sample unless given. The signal must then
+    stay inside the band for at least hold before the record ends."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size != signal.size or time.size < 2:
@@ -121,7 +123,41 @@ def settle_time(time, signal, start, tol=0.01, final=None):
     e0 = abs(signal[last] - final) - band
     e1 = abs(signal[last + 1] - final) - band
     exit_time = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    if time[-1] - exit_time < hold:
+        raise DataError(f"signal settles only {time[-1] - exit_time:g} s before the end of the record, "
+                        f"less than the {hold:g} s it must hold")
     return float(exit_time - start)
+
+
+def expected_window(expect, within=None, factor=None):
+    """Bounds of a final value: within a relative tolerance of the
+    expected value, or within a factor of it."""
+    if expect == 0 or not math.isfinite(expect):
+        raise DataError("expected value must be finite and non-zero")
+    if (within is None) == (factor is None):
+        raise DataError("give exactly one of a relative window and a factor")
+    if within is not None:
+        if not 0 < within < 1:
+            raise DataError(f"relative window {within:g} is not between 0 and 1")
+        bounds = (expect * (1 - within), expect * (1 + within))
+    else:
+        if not factor > 1:
+            raise DataError(f"factor {factor:g} is not above 1")
+        bounds = (expect / factor, expect * factor)
+    return min(bounds), max(bounds)
+
+
+def check_within(label, value, bounds):
+    low, high = bounds
+    if not low <= value <= high:
+        raise DataError(f"{label} {value:.4g} lies outside {low:.4g} to {high:.4g}")
+
+
+def window_times(what, start, stop):
+    try:
+        return float(start), float(stop)
+    except ValueError:
+        raise DataError(f"{what}: start or stop is not a number") from None
 
 
 def integrator_noise_electrons(frequency, current_psd, tint):
@@ -157,37 +193,173 @@ def ktc_electrons(temp_celsius, capacitance):
 
 
 # --------------------------------------------------------------------------
+# Frame records
+# --------------------------------------------------------------------------
+
+def falling_edge(time, signal, after=None, name="signal"):
+    """Time of the first fall through the middle of the signal's swing,
+    after a given time, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    high, low = np.max(signal), np.min(signal)
+    if high <= low:
+        raise DataError(f"{name} never switches")
+    middle = (high + low) / 2
+    above = signal > middle
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if after is not None:
+        falls = falls[time[falls + 1] > after]
+    if falls.size == 0:
+        where = f" after {after:g} s" if after is not None else ""
+        raise DataError(f"{name} has no falling edge{where}")
+    k = falls[0]
+    fraction = (signal[k] - middle) / (signal[k] - signal[k + 1])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+
+def integral(time, signal, start, end):
+    """Trapezoidal integral of the signal from start to end, with both ends
+    interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise DataError(f"window {start:g} to {end:g} s is not inside the record")
+    inside = (time > start) & (time < end)
+    edges = np.interp([start, end], time, signal)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([edges[0]], signal[inside], [edges[1]]))
+    return float(np.trapezoid(values, points))
+
+
+def average(time, signal, start, end):
+    return integral(time, signal, start, end) / (end - start)
+
+
+def frame_edges(time, reset, select):
+    """Fall of rst, where integration starts, and the next fall of sel,
+    where it ends."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 3 or np.any(np.diff(time) < 0):
+        raise DataError("frame record needs a rising time axis")
+    start = falling_edge(time, reset, name="rst")
+    return start, falling_edge(time, select, after=start, name="sel")
+
+
+def photocurrent(photo, path=""):
+    iph = float(photo[0])
+    if iph <= 0 or np.any(photo != iph):
+        raise DataError(f"{path}: iph is not one positive value")
+    return iph
+
+
+def check_carried(path, time, current, start, iph, within):
+    """The mirrored current at the fall of rst must lie within the window
+    around the photocurrent, or the loop was dead, stuck or never released."""
+    check_within(f"{path}: mirrored current at the fall of rst", float(np.interp(start, time, current)),
+                 expected_window(iph, within=within))
+
+
+def integration_window(time, output, reset, select, current):
+    """Output step and integrated charge over one window, from the fall of
+    rst, where the reset level is read, to the end of the record, where the
+    output is held after the fall of sel."""
+    start, sample = frame_edges(time, reset, select)
+    end = float(time[-1])
+    if not sample < end:
+        raise DataError("record ends at the fall of sel, so no held output is read")
+    levels = np.interp([start, end], time, output)
+    return {"start": start, "sample": sample, "end": end,
+            "step": float(levels[1] - levels[0]),
+            "charge": integral(time, current, start, end)}
+
+
+def read_frame(path, within):
+    table = read_table(path)
+    names = ("time", "v(out)", "v(rst)", "v(sel)", "i(vcapb)", "iph")
+    time, output, reset, select, current, photo = (column(table, name, path) for name in names)
+    iph = photocurrent(photo, path)
+    window = integration_window(time, output, reset, select, current)
+    check_carried(path, time, current, window["start"], iph, within)
+    if window["step"] <= 0 or window["charge"] <= 0:
+        raise DataError(f"{path}: output step {window['step']:.4g} V and charge "
+                        f"{window['charge']:.4g} C are not both positive")
+    window["iph"] = iph
+    return window
+
+
+# --------------------------------------------------------------------------
 # Commands
 # --------------------------------------------------------------------------
+
+def linearity_figures(current, step, charge):
+    top = int(np.argmax(current))
+    return [("inl_pct", endpoint_inl(current, step)),
+            ("capacity_e", charge[top] / ELECTRON)]
+
 
 def run_linearity(args):
     table = read_table(args.file)
     current = column(table, "iph", args.file)
     step = column(table, "vstep", args.file)
     charge = column(table, "qint", args.file)
-    top = int(np.argmax(current))
-    return [("inl_pct", endpoint_inl(current, step)),
-            ("capacity_e", charge[top] / ELECTRON)]
+    return linearity_figures(current, step, charge)
+
+
+def run_frame(args):
+    window = read_frame(args.file, args.within)
+    return [("transimpedance_mohm", window["step"] / window["iph"] / 1e6),
+            ("swing_v", window["step"])]
+
+
+def run_frames(args):
+    windows = [read_frame(path, args.within) for path in args.files]
+    return linearity_figures(np.array([window["iph"] for window in windows]),
+                             np.array([window["step"] for window in windows]),
+                             np.array([window["charge"] for window in windows]))
 
 
 def run_settle(args):
+    bounds = expected_window(args.expect, args.within, args.factor)
     figures = []
     for label, path, start, stop in args.record:
-        try:
-            start, stop = float(start), float(stop)
-        except ValueError:
-            raise DataError(f"record {label}: start or stop is not a number") from None
+        start, stop = window_times(f"record {label}", start, stop)
         table = read_table(path)
         time = column(table, "time", path)
         signal = column(table, args.signal, path)
         if not start < stop <= time[-1]:
             raise DataError(f"record {label}: window {start:g} to {stop:g} s is not inside the data")
         inside = time <= stop
-        figures.append((label, settle_time(time[inside], signal[inside], start, args.tol) * 1e6))
+        check_within(f"record {label}: final {args.signal}", signal[inside][-1], bounds)
+
+        # A band entered just before the stop shows no settling, so the signal
+        # must stay in it for a tenth of the window.
+        hold = HOLD_FRACTION * (stop - start)
+        figures.append((label, settle_time(time[inside], signal[inside], start, args.tol, hold=hold) * 1e6))
     if len(figures) > 1:
         figures.append((args.name, max(value for _, value in figures)))
     else:
         figures = [(args.name, figures[0][1])]
+    return figures
+
+
+def run_power(args):
+    table = read_table(args.file)
+    names = ("time", "i_total", "p_supply", "v(pd)", "v(rst)", "v(sel)", "i(vcapb)", "iph")
+    time, supply, power, powerdown, reset, select, current, photo = (
+        column(table, name, args.file) for name in names)
+    iph = photocurrent(photo, args.file)
+    start, sample = frame_edges(time, reset, select)
+    check_carried(args.file, time, current, start, iph, args.within)
+    asleep = (powerdown - np.min(powerdown)) > 0.5 * (np.max(powerdown) - np.min(powerdown))
+    figures = []
+    for label, begin, stop in args.sleep:
+        begin, stop = window_times(f"sleep {label}", begin, stop)
+        inside = (time >= begin) & (time <= stop)
+        if not np.all(asleep[inside]):
+            raise DataError(f"sleep {label}: pd is not asserted from {begin:g} to {stop:g} s")
+        figures.append((label, average(time, supply, begin, stop) * 1e9))
+    figures.append(("pd_current_na", max(value for _, value in figures)))
+    figures.append(("active_uw", average(time, power, start, sample) * 1e6))
     return figures
 
 
@@ -225,6 +397,18 @@ def main(argv=None):
     linearity.add_argument("file")
     linearity.set_defaults(run=run_linearity)
 
+    frame = commands.add_parser("frame", help="transimpedance of one frame record")
+    frame.add_argument("file")
+    frame.add_argument("--within", type=float, required=True,
+                       help="relative window of the mirrored current at the fall of rst")
+    frame.set_defaults(run=run_frame)
+
+    frames = commands.add_parser("frames", help="INL and charge capacity from frame records")
+    frames.add_argument("files", nargs="+")
+    frames.add_argument("--within", type=float, required=True,
+                        help="relative window of the mirrored current at the fall of rst")
+    frames.set_defaults(run=run_frames)
+
     settle = commands.add_parser("settle", help="settling time in microseconds, worst of the records")
     settle.add_argument("--record", nargs=4, action="append", required=True,
                         metavar=("LABEL", "FILE", "START", "STOP"),
@@ -232,7 +416,20 @@ def main(argv=None):
     settle.add_argument("--signal", required=True)
     settle.add_argument("--name", required=True)
     settle.add_argument("--tol", type=float, default=0.01)
+    settle.add_argument("--expect", type=float, required=True,
+                        help="expected final value of the signal")
+    final = settle.add_mutually_exclusive_group(required=True)
+    final.add_argument("--within", type=float, help="relative window of the final value")
+    final.add_argument("--factor", type=float, help="final value within this factor of --expect")
     settle.set_defaults(run=run_settle)
+
+    power = commands.add_parser("power", help="power-down current, worst of the sleeps, and active power")
+    power.add_argument("file")
+    power.add_argument("--sleep", nargs=3, action="append", required=True,
+                       metavar=("LABEL", "START", "STOP"), help="average supply current in nA over a sleep")
+    power.add_argument("--within", type=float, required=True,
+                       help="relative window of the mirrored current at the fall of rst")
+    power.set_defaults(run=run_power)
 
     noise = commands.add_parser("noise", help="integrated read noise with kTC")
     noise.add_argument("file")
