@@ -8,7 +8,7 @@ CONFIG  := signoff/channel.toml
 JOBS    ?= $(shell nproc)
 CORNER  ?= typical
 
-.PHONY: all setup tables gmid plots frame bench crossings unit test signoff lock clean
+.PHONY: all setup tables gmid plots frame bench crossings layout layout-plot unit test signoff lock clean
 
 all: test
 
@@ -67,6 +67,17 @@ crossings: setup
 	done
 	cat build/crossings/*.txt > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: setup
+	$(PYTHON) scripts/layout_core.py --out build/gds/cmi_core.gds
+
+# doc/layout_core.png is committed, so this target rewrites it
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/cmi_core.gds --out doc/layout_core.png
 
 # ------------------------------------------------------------------------------
 # Verification

@@ -27,7 +27,14 @@ Cdet  det  0  100f
 Rhold gn   hold 1e15
 Vhold hold 0    0
 
-.options reltol=1e-7 abstol=1e-16 vntol=1e-9 itl1=1000
+* Loop nodes start near their operating point, and abstol is held at 1e-14 A.
+* With 1e-16 A or without the nodesets, some mismatch samples defeat gmin and
+* source stepping, and ngspice's transient fallback stops before the loop has
+* settled, which prints a ratio that no DC point can give. Against that set-up
+* the nominal A moves by 2e-4 at most over the three corners.
+.nodeset v(vcasp)={vdd-0.95} v(gp)={vdd-0.5} v(det)=0
+
+.options reltol=1e-7 abstol=1e-14 vntol=1e-9 itl1=1000
 .control
 setplot new
 set results = $curplot
