@@ -22,11 +22,13 @@ Xbuf     vdd vss cap out ibias_p pd_h col_buffer
 
 * estimated wire loads
 * The bias lines run the height of the column beside the array, about 1 mm
-* of Metal2 at 0.05 fF/um; the unit cell nets are local, within 50 um.
+* of Metal2 at 0.05 fF/um. The core's own wiring comes from its extracted
+* layout, so only the short runs from the core's edge to the clamp and the
+* buffer are estimated here.
 Cw_det     det     vss  20f    ; bump pad and 50 um of Metal2
 Cw_cap     cap     vss  30f    ; core to buffer, 100 um of Metal3
-Cw_gn      gn      vss   5f    ; inside the cell
-Cw_gp      gp      vss   5f    ; inside the cell
+Cw_gn      gn      vss   5f    ; core to clamp, 10 um of Metal2
+Cw_gp      gp      vss   5f    ; core to clamp, 10 um of Metal2
 Cw_gnrep   gn_rep  vss  50f    ; bias block to clamp, 1 mm
 Cw_gprep   gp_rep  vss  50f    ; bias block to clamp, 1 mm
 Cw_vcasp   vcasp   vss  50f    ; bias block to core, 1 mm
