@@ -38,8 +38,9 @@ TEXT         = 25
 # Unit fingers and pitches (um)
 # ------------------------------------------------------------------------------
 
-# Every finger has an Activ island of its own, 0.32 um from the next one, so
-# that no two fingers share a source or drain and all see the same edges.
+# Every finger has an Activ island of its own, 0.32 um from its neighbour in
+# the row, so that no two fingers share a source or drain and all see the same
+# edges.
 
 NMOS_W        = 10.0
 NMOS_L        = 10.0
@@ -48,14 +49,15 @@ PMOS_L        = 10.0
 SWITCH_W      = 0.3
 SWITCH_L      = 0.45
 FINGER_PITCH  = 11.0
+OUTPUT_PITCH  = 2.8      # rows of the MP6 columns
+OUTPUT_ROWS   = 15
 SWITCH_PITCH  = 1.8
 TRACK_PITCH   = 0.7
 TRUNK_PITCH   = 1.0
 ROW_X         = 11.0
 CAP_SIDE      = 31.56
 VMIM_PITCH    = 1.26
-BOTTOM_STACK  = 1.8      # bottom plate via stack, left of the MIM
-TOP_STACK     = 5.0      # top plate via stack, left of the MIM
+STACK_STEP    = 2.0      # cap and cap_b stacks, right of the switches
 
 # ------------------------------------------------------------------------------
 # Rule values (um), SG13G2 Open Source Layout Rules, sections 5 and 6.11
@@ -73,21 +75,25 @@ VIA_SIZE      = 0.19     # V1.a, Vn.a
 VIA_PAD       = 0.29
 BUS_WIDTH     = 0.40
 TRUNK_WIDTH   = 0.50
+TIE_WIDTH     = 0.60
+TIE_GAP       = 0.70
 WELL_MARGIN   = 1.00     # NW.c1 and NW.e1 ask 0.62
+WELL_SPACE    = 1.40     # NW.d1 asks 0.62
 
 # ------------------------------------------------------------------------------
 # Devices and finger patterns
 # ------------------------------------------------------------------------------
 
 # Unit fingers of the two PMOS arrays, top row first, before a dummy is added
-# at each end of every row. The table is point-symmetric about its centre, so
+# at each end of every row. Each table is point-symmetric about its centre, so
 # the centroid of every device lies there.
 #
-#   letter   mirror array   cascode array   fingers
-#   A        MP1            MP3             30
-#   B        MP2            MP4             28
-#   C        MP5            MP6             30
-PMOS_ROWS = (
+#   letter   mirror array   fingers   cascode array   fingers
+#   A        MP1            30        MP3             30
+#   B        MP2            28        MP4             28
+#   C        MP5            30        -
+#   D        -                        dummy           6
+MIRROR_ROWS = (
     "C A B C A B C A B C A",
     "A B C A B C A B C A B",
     "B C A B C A B C A B C",
@@ -97,22 +103,41 @@ PMOS_ROWS = (
     "B A C B A C B A C B A",
     "A C B A C B A C B A C",
 )
+CASCODE_ROWS = (
+    "D D D A A B B A",
+    "B A A B B A A B",
+    "A B B A A B B A",
+    "B A A B B A A B",
+    "B A A B B A A B",
+    "A B B A A B B A",
+    "B A A B B A A B",
+    "A B B A A D D D",
+)
+
+# The mismatch of a cascode hardly moves its current, so MP6 stays out of both
+# arrays and sits by the select switch to keep pout short. Its 30 fingers
+# stand in two columns of 15.
+OUTPUT = (("p5", "vcasp", "pout"), ("pout", "vcasp", "p5"))
 
 # Dummy fingers (D) are off, with every terminal on the supply of their well
 MIRROR = {"A": ("vdd", "gp", "p1"), "B": ("vdd", "gp", "p2"), "C": ("vdd", "gp", "p5"), "D": ("vdd",) * 3}
-CASCODE = {"A": ("p1", "vcasp", "gp"), "B": ("p2", "vcasp", "gn"), "C": ("p5", "vcasp", "pout"), "D": ("vdd",) * 3}
+CASCODE = {"A": ("p1", "vcasp", "gp"), "B": ("p2", "vcasp", "gn"), "D": ("vdd",) * 3}
 
 # MN1 (A) and MN2 (B), mirrored about the centre of the row
 NMOS_ROW = "D A B B A A B B A D"
 PAIR = {"A": ("det", "gn", "gp"), "B": ("vss", "gn", "gn"), "D": ("vss",) * 3}
 
+# Select and reset switches
+SWITCHES = (("pout", "sel_h", "cap"), ("cap", "rst_h", "cap_b"))
+
 # Metal2 tracks of each channel, bottom first
 MIRROR_TRACKS  = ("p1", "p2", "p5", "vdd", "gp")
-CASCODE_TRACKS = ("vcasp", "p5", "pout", "vdd", "gn", "p2", "p1", "gp")
-NMOS_TRACKS    = ("cap_b", "cap", "rst_h", "sel_h", "pout", "vss", "gp", "det", "gn")
+CASCODE_TRACKS = ("vcasp", "vdd", "gn", "p2", "p1", "gp")
+NMOS_TRACKS    = ("vss", "gp", "det", "gn")
+SWITCH_TRACKS  = ("cap", "cap_b", "rst_h", "sel_h")
 
 # Metal3 trunks at the left edge, left first, and those that carry a port
-TRUNKS = ("vdd", "p5", "p2", "p1", "gp", "vcasp", "gn", "pout", "det", "vss")
+TRUNKS = ("vdd", "p5", "p2", "p1", "gp", "vcasp", "gn", "det", "vss")
 TRUNK_PORTS = ("vdd", "vss", "det", "gn", "gp", "vcasp")
 
 
@@ -122,6 +147,10 @@ def snap(value):
 
 def centred(centre, count, step):
     return [centre + (i - (count - 1) / 2) * step for i in range(count)]
+
+
+def array_right(rows):
+    return ROW_X + (len(rows[0].split()) + 1) * FINGER_PITCH + PMOS_L + 2 * DIFF_END
 
 
 class Core:
@@ -182,12 +211,16 @@ class Core:
     def levels(base, tracks):
         return {net: base + 0.5 + i * TRACK_PITCH for i, net in enumerate(tracks)}
 
+    # A net with no track in the channel is left on its strip, to be joined
+    # from above (pout at the select switch).
     def row(self, x, base, width, length, fingers, tracks, pitch=FINGER_PITCH, reach=None):
         level = self.levels(base, tracks)
         bottom = base + 0.5 + (len(tracks) - 1) * TRACK_PITCH + 1.0
         span = {}
         for i, nets in enumerate(fingers):
             for sx, top, net in self.finger(x + i * pitch, bottom, width, length, nets):
+                if net not in level:
+                    continue
                 self.box(METAL1, sx - 0.08, level[net], sx + 0.08, top)
                 self.via([(VIA1, None)], sx, level[net])
                 self.square(METAL1, sx, level[net], VIA_PAD)
@@ -218,52 +251,115 @@ class Core:
         self.junctions[net].append(base + 0.6)
         return base + 1.2
 
+    # Tie that carries its net along itself, with no trunk of its own
+    def strip(self, x1, y1, x2, y2, net, bare=0.0):
+        upright = y2 - y1 > x2 - x1
+        self.box(ACTIV, x1, y1, x2, y2)
+        if net == "vss":
+            self.box(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        if upright:
+            for cy in centred((y1 + y2 - bare) / 2, int((y2 - y1 - bare - 0.3) / 1.0) + 1, 1.0):
+                self.square(CONT, (x1 + x2) / 2, cy, CONT_SIZE)
+        else:
+            for cx in centred((x1 + x2) / 2, int((x2 - x1 - 0.3) / 1.0) + 1, 1.0):
+                self.square(CONT, cx, (y1 + y2) / 2, CONT_SIZE)
+        self.box(METAL1, x1, y1, x2, y2)
+
     # --------------------------------------------------------------------------
     # PMOS array: eight rows in an n-well
     # --------------------------------------------------------------------------
 
     # Ties run below, between and above the two halves, which keeps every P+
     # Activ within the 20 um of LU.a (section 7.2). Fingers alternate in
-    # direction, so each device has as many sources on the left as on the right.
-    def array(self, base, devices, tracks):
-        right = ROW_X + 12 * FINGER_PITCH + PMOS_L + 2 * DIFF_END
+    # direction, counted along the rows, so each device has as many sources on
+    # the left as on the right.
+    def array(self, base, rows, devices, tracks):
+        right = array_right(rows)
         start = base
         base = self.tie(ROW_X, right, base + WELL_MARGIN - 0.3, "vdd")
-        for number, pattern in enumerate(reversed(PMOS_ROWS)):
-            letters = "D" + pattern.replace(" ", "") + "D"
-            fingers = [devices[letter] if (number + column) % 2 else devices[letter][::-1]
+        for number, pattern in enumerate(reversed(rows)):
+            letters = ["D"] + pattern.split() + ["D"]
+            fingers = [devices[letter] if (number * len(letters) + column) % 2 else devices[letter][::-1]
                        for column, letter in enumerate(letters)]
             bottom, base = self.row(ROW_X, base, PMOS_W, PMOS_L, fingers, tracks)
             self.box(PSD, ROW_X - 0.3, bottom - HEAD - 0.1, right + 0.3, bottom + PMOS_W + 0.4)
-            if number == 3:
+            if number == len(rows) // 2 - 1:
                 base = self.tie(ROW_X, right, base, "vdd")
         base = self.tie(ROW_X, right, base, "vdd") + WELL_MARGIN - 0.3
         self.box(NWELL, ROW_X - WELL_MARGIN, start, right + WELL_MARGIN, base)
         return base
 
     # --------------------------------------------------------------------------
-    # MIM capacitor, top plate out to the left on TopMetal1
+    # MP6: two columns whose drains meet on one pout strap
     # --------------------------------------------------------------------------
 
-    def capacitor(self, x, y, top_track, bottom_track):
+    # The right column is mirrored, so each row's two drain strips face each
+    # other across the 0.32 um gap and a Metal1 strap over both carries pout
+    # straight down to the select switch. Sources and gates rise to their
+    # Metal2 bars above the block, and pout crosses no other wire.
+    def output(self, x, y, switch_y, bars, tie_top):
+        island = PMOS_L + 2 * DIFF_END
+        right = x + FINGER_PITCH + island
+        for number in range(OUTPUT_ROWS):
+            for column, nets in enumerate(OUTPUT):
+                self.finger(x + column * FINGER_PITCH, y + number * OUTPUT_PITCH, PMOS_W, PMOS_L, nets)
+        top = y + (OUTPUT_ROWS - 1) * OUTPUT_PITCH + PMOS_W
+        self.box(PSD, x - 0.3, y - HEAD - 0.1, right + 0.3, top + 0.4)
+
+        # pout strap, then one strip down to the switch's drain
+        pout_x = x + (island + FINGER_PITCH) / 2
+        self.box(METAL1, x + island - 0.23, y, x + FINGER_PITCH + 0.23, top)
+        self.box(METAL1, pout_x - 0.08, switch_y, pout_x + 0.08, y + 0.1)
+
+        # sources and gates up to their bars
+        gate_bottom = y - HEAD_CONT - CONT_SIZE / 2 - 0.13
+        straps = [("p5", x + 0.15, y, 0.08), ("p5", right - 0.15, y, 0.08)]
+        straps += [("vcasp", x + column * FINGER_PITCH + island / 2, gate_bottom, 0.13) for column in (0, 1)]
+        for net, sx, bottom, half in straps:
+            self.box(METAL1, sx - half, bottom, sx + half, bars[net])
+            self.via([(VIA1, None)], sx, bars[net])
+            self.square(METAL1, sx, bars[net], VIA_PAD)
+        for net, level in bars.items():
+            far = max(sx for name, sx, _, _ in straps if name == net)
+            self.box(METAL2, self.trunk_x(net) - 0.25, level - BUS_WIDTH / 2, far + 0.25, level + BUS_WIDTH / 2)
+            self.junctions[net].append(level)
+
+        # Side ties up into the mirror array's lowest tie, which brings vdd.
+        # Their contacts stop 1 um short of it to keep Cnt.b.
+        for tie_x in (x - TIE_GAP - TIE_WIDTH, right + TIE_GAP):
+            self.strip(tie_x, y, tie_x + TIE_WIDTH, tie_top, "vdd", bare=1.0)
+        self.box(NWELL, x - TIE_GAP - TIE_WIDTH - WELL_MARGIN, y - WELL_MARGIN,
+                 right + TIE_GAP + TIE_WIDTH + WELL_MARGIN, tie_top)
+        return top
+
+    # --------------------------------------------------------------------------
+    # MIM capacitor, both plates brought up to stacks above its top edge
+    # --------------------------------------------------------------------------
+
+    # The cap stack's Metal5 island keeps 0.3 um from the bottom plate, where
+    # M5.b (section 5.17) asks 0.21 um.
+    def capacitor(self, x, y, top_stack, bottom_stack):
         self.box(MIM, x, y, x + CAP_SIDE, y + CAP_SIDE)
-        self.box(METAL5, x - 3.0, y - 0.6, x + CAP_SIDE + 0.6, y + CAP_SIDE + 0.6)
+        self.box(METAL5, x - 0.6, y - 0.6, x + CAP_SIDE + 0.6, y + CAP_SIDE + 0.6)
         self.box(TOP_METAL1, x + 0.03, y + 0.03, x + CAP_SIDE - 0.03, y + CAP_SIDE - 0.03)
         count = int((CAP_SIDE - 0.9 - 0.42) / VMIM_PITCH) + 1
         for cx in centred(x + CAP_SIDE / 2, count, VMIM_PITCH):
             for cy in centred(y + CAP_SIDE / 2, count, VMIM_PITCH):
                 self.square(VMIM, cx, cy, 0.42)
 
-        # bottom plate down to its Metal2 track
-        self.via([(VIA2, METAL3), (VIA3, METAL4), (VIA4, None)], x - BOTTOM_STACK, bottom_track)
-        self.label("cap_b", METAL5, x - BOTTOM_STACK, y)
+        # bottom plate up a Metal5 tab to its Metal2 track
+        bx, by = bottom_stack
+        self.box(METAL5, bx - 0.3, y + CAP_SIDE, bx + 0.3, by + 0.3)
+        self.via([(VIA2, METAL3), (VIA3, METAL4), (VIA4, None)], bx, by)
+        self.label("cap_b", METAL5, bx, y + CAP_SIDE + 0.3)
 
-        # top plate over a Metal5 island, then down to its Metal2 track
-        self.box(TOP_METAL1, x - TOP_STACK - 1.0, top_track - 1.0, x + 1.0, top_track + 1.0)
-        self.square(METAL5, x - TOP_STACK, top_track, 1.8)
-        self.square(TOP_VIA1, x - TOP_STACK, top_track, 0.42)
-        self.via([(VIA2, METAL3), (VIA3, METAL4), (VIA4, None)], x - TOP_STACK, top_track)
-        self.label("cap", TOP_METAL1, x - 3.0, top_track)
+        # top plate up a TopMetal1 tab over a Metal5 island, then down to its track
+        tx, ty = top_stack
+        self.box(TOP_METAL1, tx - 1.0, y + CAP_SIDE - 1.0, tx + 1.0, ty + 1.0)
+        self.square(METAL5, tx, ty, 1.8)
+        self.square(TOP_VIA1, tx, ty, 0.42)
+        self.via([(VIA2, METAL3), (VIA3, METAL4), (VIA4, None)], tx, ty)
+        self.label("cap", TOP_METAL1, tx, ty)
 
     # --------------------------------------------------------------------------
     # Metal3 trunks that join the channels
@@ -283,41 +379,61 @@ class Core:
 
 
 # ------------------------------------------------------------------------------
-# Floorplan: NMOS pair, switches and capacitor at the bottom, cascode array,
-# mirror array on top
+# Floorplan: NMOS pair with the cascode array over it, capacitor, switches and
+# MP6 in a column on the right, mirror array across the top
 # ------------------------------------------------------------------------------
 
 def build():
     core = Core()
-
     nmos_right = ROW_X + 9 * FINGER_PITCH + NMOS_L + 2 * DIFF_END
-    switch_x = nmos_right + 0.8
-    switch_right = switch_x + SWITCH_PITCH + SWITCH_L + 2 * DIFF_END
-    cap_x = switch_right + TOP_STACK + 2.0
+    output_x = array_right(CASCODE_ROWS) + 2 * WELL_MARGIN + TIE_GAP + TIE_WIDTH
+    pout_x = output_x + (PMOS_L + 2 * DIFF_END + FINGER_PITCH) / 2
+    switch_x = pout_x - 0.15
+    cap_x = nmos_right + 3.0
 
-    # NMOS pair and switches over one channel, substrate ties below and above
-    base = core.tie(ROW_X, switch_right, 0.0, "vss")
-    level = core.levels(base, NMOS_TRACKS)
+    # NMOS pair over one channel, substrate ties below and above
+    base = core.tie(ROW_X, nmos_right, 0.0, "vss")
     fingers = [PAIR[letter] if column < 5 else PAIR[letter][::-1]
                for column, letter in enumerate(NMOS_ROW.split())]
     _, top = core.row(ROW_X, base, NMOS_W, NMOS_L, fingers, NMOS_TRACKS)
-    switches = [("pout", "sel_h", "cap"), ("cap", "rst_h", "cap_b")]
-    reach = {"cap": [cap_x - TOP_STACK], "cap_b": [cap_x - BOTTOM_STACK]}
-    core.row(switch_x, base, SWITCH_W, SWITCH_L, switches, NMOS_TRACKS, SWITCH_PITCH, reach)
+    tie_x = array_right(CASCODE_ROWS) + WELL_MARGIN + TIE_GAP
+    nmos_top = core.tie(ROW_X, tie_x + TIE_WIDTH, top, "vss")
+
+    # Switches over their own channel just above the capacitor
+    switch_base = base + CAP_SIDE + 1.3
+    level = core.levels(switch_base, SWITCH_TRACKS)
+    top_stack = (switch_x + 2 * STACK_STEP, level["cap"])
+    bottom_stack = (switch_x + 3 * STACK_STEP, level["cap_b"])
+    reach = {"cap": [top_stack[0]], "cap_b": [bottom_stack[0]]}
+    switch_y, _ = core.row(switch_x, switch_base, SWITCH_W, SWITCH_L, SWITCHES, SWITCH_TRACKS, SWITCH_PITCH, reach)
     gate_x = switch_x + DIFF_END + SWITCH_L / 2
     core.label("sel_h", METAL2, gate_x, level["sel_h"])
     core.label("rst_h", METAL2, gate_x + SWITCH_PITCH, level["rst_h"])
-    core.capacitor(cap_x, base, level["cap"], level["cap_b"])
-    top = core.tie(ROW_X, switch_right, top, "vss")
+    core.capacitor(cap_x, base, top_stack, bottom_stack)
 
-    # PMOS arrays clear of the capacitor
-    top = core.array(max(top, base + CAP_SIDE + 0.6) + 1.5, CASCODE, CASCODE_TRACKS)
-    top = core.array(top, MIRROR, MIRROR_TRACKS)
+    # The switches sit over 20 um from the pair's ties (LU.b, section 7.2), so
+    # a substrate tie climbs from the upper one beside the capacitor and ends
+    # left of them.
+    core.strip(tie_x, nmos_top - 0.35, tie_x + TIE_WIDTH, switch_y + SWITCH_W, "vss")
+    core.strip(tie_x + TIE_WIDTH, switch_y + SWITCH_W - TIE_WIDTH, switch_x - 0.5, switch_y + SWITCH_W, "vss")
+
+    # Cascode array over the NMOS pair and MP6 over the switches. The vcasp and
+    # p5 bars run to their trunks in the seam above both.
+    cascode_top = core.array(nmos_top + 1.5, CASCODE_ROWS, CASCODE, CASCODE_TRACKS)
+    output_y = switch_y + SWITCH_W + WELL_SPACE + WELL_MARGIN
+    output_top = output_y + (OUTPUT_ROWS - 1) * OUTPUT_PITCH + PMOS_W
+    seam = max(cascode_top, output_top + 1.0)
+    mirror_start = seam + 1.0
+    bars = {"vcasp": seam + 0.3, "p5": seam + 1.0}
+    core.output(output_x, output_y, switch_y, bars, mirror_start + WELL_MARGIN + 0.6)
+    core.box(NWELL, ROW_X - WELL_MARGIN, cascode_top - 0.1, output_x, mirror_start + 0.1)
+
+    top = core.array(mirror_start, MIRROR_ROWS, MIRROR, MIRROR_TRACKS)
     core.trunks()
 
     # Every device is a thick-oxide one, so one ThickGateOx box covers them all
-    right = ROW_X + 12 * FINGER_PITCH + PMOS_L + 2 * DIFF_END
-    core.box(THICK_OXIDE, ROW_X - 1.0, -1.0, max(right, switch_right) + 1.0, top)
+    right = max(array_right(MIRROR_ROWS), cap_x + CAP_SIDE)
+    core.box(THICK_OXIDE, ROW_X - 1.0, -1.0, right + 1.0, top)
     return core.cell
 
 
