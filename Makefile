@@ -86,7 +86,9 @@ layout-plot: layout
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# the core first, since the channel benches simulate its extracted layout
+signoff: setup layout
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: tables unit signoff

@@ -35,6 +35,6 @@ Egn   gnprobe 0 gn 0 1
 * moves by 2e-4 at most against that set-up.
 .nodeset v(vcasp)={vdd-0.95} v(gp)={vdd-0.5} v(det)=0
 
-.options reltol=1e-7 abstol=1e-14 vntol=1e-9 itl1=1000
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 itl1=1000
 .include $ROOT/benches/lib/loop_gain.sp
 .end

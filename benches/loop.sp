@@ -37,6 +37,6 @@ Cline out  0   2p
 * Loop nodes start near their operating point, as in the core's bench.
 .nodeset v(xdut.gp)={vdd-0.5} v(det)=0
 
-.options reltol=1e-7 abstol=1e-14 vntol=1e-9 itl1=1000
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 itl1=1000
 .include $ROOT/benches/lib/loop_gain.sp
 .end

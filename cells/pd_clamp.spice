@@ -49,6 +49,7 @@ Xmn3    d2    d2      vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=1  ; mirror,
 Xmn4    d1    d2      vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=1  ; output d1
 Xmcs    cv    kl      gp      vdd  sg13_hv_pmos  w=2u    l=0.45u ng=1  ; opens at the kill, so MCV leaks nothing from gp
 Xmcv    cv    d1      det     vss  sg13_hv_nmos  w=10u   l=1u    ng=1  ; conveys up to 300 nA from gp, d1 0.35 to 0.6 V
+Xmcl    cv    gn_rep  vss     vss  sg13_hv_nmos  w=0.3u  l=10u   ng=1  ; 40 pA keeps cv defined once killed, else DC fails
 Xmd1s   d1    pd_h    vss     vss  sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ; MCV off in sleep
 Xmd1w   d1    pre_h   vss     vss  sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ; and in wake
 Xmd1k   d1    kl      vss     vss  sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ; and once killed

@@ -122,3 +122,87 @@ benches/blocks/level_shift.sp) on the schematic.
        latch states, but a metastable latch would have gone unseen.
      - The transient benches set itl1 = 1000, and the operating point then
        converges directly.
+
+5. Unit fingers, wake hand-over and drawn core
+----------------------------------------------
+
+Each failure met while moving the mirror to unit fingers, repairing the
+wake and drawing the core is listed below with its cause and fix. The
+figures come from single-corner runs of ``signoff sim`` named in each row,
+on the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The mirror could not be drawn in common centroid
+     - A = 0.931 rested on 2.45 um fingers in MP2 and MP4 against 2.5 um in
+       the others, and fingers of two widths cannot share one array.
+     - MP1 to MP6 are one unit finger of 1.7 um by 10 um, and A is the
+       count ratio 28/30. The first row of section 1 is superseded.
+   * - No vcasp saturated the unit cascodes at ff and 85 C
+     - MP3 at 5 nA needs vdd - vcasp below about 0.64 V and MP1 at 220 nA
+       needs it above about 0.69 V at the fast corner, by the model's
+       saturation voltage, so the window is negative for any vcasp (a vcasp
+       sweep at the three corners and the crossings).
+     - vcasp is re-centred by narrower diodes in bias_ref (w = 150u and
+       50u), which lifts vdd - vcasp by about 70 mV at typical and fast.
+       The shortfall is split, -30 and -23 mV at fast and -17 and -36 mV at
+       fast_wcs (bias_ref block bench), with at least 63 mV of margin at
+       typical and slow. Listed as open in the design review.
+   * - det still fell to -114 mV at 220 nA when released with the preset
+     - At the release MN1's gate sits at the replica's 5 nA point, so det
+       must fall by n UT ln(220/5) before MN1 carries the photocurrent. It
+       does so in tens of ns on 140 fF, while the loop needs about 3 us
+       (excursion bench, -114, -104 and -125 mV at typical, slow and fast).
+     - A paced release alone was not enough: an ideal current source
+       fading over 3 or 8 us in place of the clamp still gave -90 and
+       -75 mV, and the wake took over 55 us. The wake clamp now fades from
+       the fall of pre, and a floor regulator draws the missing current from
+       gp into det below about -4 mV, so the loop mirrors the photocurrent
+       at once. det stays within -22 to +37 mV at every corner.
+   * - The regulator held det at +31 mV at slow and kicked it to +98 mV
+     - Its output had no defined state in sleep, and charging the wake
+       clamp's gate at the pd edge coupled into det.
+     - The output is held low in sleep and wake, and the wake clamp's gate
+       stays at vdd through both.
+   * - With the regulator's tail switched off, the DC solver parked the
+       loop at zero current
+     - The switched-off tail left floating nodes, and the bias bench read
+       -81 to -280 mV.
+     - The tail stays biased, and the regulator is ended by pulling its
+       output low and opening its drain to gp.
+   * - Ending the regulator stepped the mirrored current by 7 %
+     - With its floor at 0 V and an abrupt end near 70 us, the wake time
+       grew to 76 and 86 us.
+     - The floor sits about 4 mV below vss, and the end is a slow ramp,
+       20 to 56 us after the fall of pre over the corners. The wake time is
+       40 to 41 us.
+   * - The integrating node lost 16 % of the signal after extraction
+     - The 30 MP6 fingers were spread over the cascode array, and pout ran
+       along every row at 0.3 um from the p5 and vdd tracks, 366 fF of
+       wiring in all (frame 4.42 MOhm and capacity 9.17e6 e- at typical,
+       extracted).
+     - MP6 is a compact group beside the select switch, so pout carries
+       6 fF of wiring, and MP3 and MP4 keep their own common centroid. A
+       cascode's mismatch hardly moves its current.
+   * - The loop benches read the wrong A in a few mismatch samples
+     - At 100 nA a cold operating point defeated gmin and source stepping,
+       and ngspice's transient fallback stopped before the loop had settled
+       (core bench, fast sample 8, extracted, a ratio of 2.25).
+     - Both loop benches sweep the photocurrent up from 2.5 nA, so every
+       point starts from the last, and hold gn at the swept point.
+   * - The mirrored current at 5 nA and 85 C is 7 % above the photocurrent
+     - Junction leakage of the gp node adds about 0.34 nA at the fast
+       corner (core bench).
+     - The running-loop windows of the loop benches allow 10 %, enough to
+       pass leakage and still fail a dead or a doubled loop.
+   * - LVS found the switch gates unconnected, and DRC found LU.b at the
+       switches
+     - The sel_h and rst_h labels sat beside their Metal2 buses, and the
+       switches lay more than 20 um from a substrate tie.
+     - The labels sit on the gate vias, and a vss tie runs up beside the
+       capacitor to the switches.

@@ -18,6 +18,11 @@ class DataError(Exception):
     pass
 
 
+class NoFigure(DataError):
+    """The record is sound, but the circuit in it is dead, stuck or never
+    settles, so the bench prints no figure and its row fails."""
+
+
 # --------------------------------------------------------------------------
 # Data files
 # --------------------------------------------------------------------------
@@ -117,14 +122,14 @@ def settle_time(time, signal, start, tol=0.01, final=None, hold=0.0):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     if last == time.size - 1:
-        raise DataError("signal has not settled by the end of the record")
+        raise NoFigure("signal has not settled by the end of the record")
     # interpolate the exit from the band between the last two samples
     t0, t1 = time[last], time[last + 1]
     e0 = abs(signal[last] - final) - band
     e1 = abs(signal[last + 1] - final) - band
     exit_time = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
     if time[-1] - exit_time < hold:
-        raise DataError(f"signal settles only {time[-1] - exit_time:g} s before the end of the record, "
+        raise NoFigure(f"signal settles only {time[-1] - exit_time:g} s before the end of the record, "
                         f"less than the {hold:g} s it must hold")
     return float(exit_time - start)
 
@@ -150,7 +155,7 @@ def expected_window(expect, within=None, factor=None):
 def check_within(label, value, bounds):
     low, high = bounds
     if not low <= value <= high:
-        raise DataError(f"{label} {value:.4g} lies outside {low:.4g} to {high:.4g}")
+        raise NoFigure(f"{label} {value:.4g} lies outside {low:.4g} to {high:.4g}")
 
 
 def window_times(what, start, stop):
@@ -281,7 +286,7 @@ def read_frame(path, within):
     window = integration_window(time, output, reset, select, current)
     check_carried(path, time, current, window["start"], iph, within)
     if window["step"] <= 0 or window["charge"] <= 0:
-        raise DataError(f"{path}: output step {window['step']:.4g} V and charge "
+        raise NoFigure(f"{path}: output step {window['step']:.4g} V and charge "
                         f"{window['charge']:.4g} C are not both positive")
     window["iph"] = iph
     return window
@@ -445,6 +450,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = args.run(args)
+    except NoFigure as error:
+        # A run whose circuit is dead is a result, not a broken bench: no
+        # figure is printed and the exit status stays 0, so the row fails.
+        print(f"measure.py: no figure: {error}")
+        return 0
     except DataError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

@@ -179,38 +179,38 @@ def settle_record(tmp_path, name, signal_of_time):
 WAKE = ["--signal", "imirror", "--name", "wake_us", "--expect", "100e-9", "--within", "0.05"]
 
 
+def assert_no_figure(status, capsys, reason=""):
+    """A dead, stuck or unsettled circuit is a result: status 0, one line that
+    gives the reason, and no figure, so that the bench's row fails."""
+    out = capsys.readouterr().out
+    assert status == 0
+    assert " = " not in out
+    assert out.startswith("measure.py: no figure:")
+    assert reason in out
+
+
 def test_settle_rejects_a_dead_record(tmp_path, capsys):
     path = settle_record(tmp_path, "dead.dat", lambda time: 0 * time)
-    assert measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "outside" in err
+    assert_no_figure(measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE), capsys, "outside")
 
 
 def test_settle_rejects_a_stuck_record(tmp_path, capsys):
     # settled within 1 us, but at the preset's current rather than the photocurrent
     path = settle_record(tmp_path, "stuck.dat", lambda time: np.where(time < 6e-6, 1e-9, 5.37e-9))
-    assert measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "5.37e-09" in err
+    assert_no_figure(measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE), capsys, "5.37e-09")
 
 
 def test_settle_rejects_a_record_that_never_settles(tmp_path, capsys):
     # rings by 3 % about 100 nA to the end, and ends on the right value
     path = settle_record(tmp_path, "ringing.dat",
                          lambda time: 100e-9 * (1 + 0.03 * np.sin(2 * np.pi * time / 9e-6)))
-    assert measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "settle" in err
+    assert_no_figure(measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE), capsys, "settle")
 
 
 def test_settle_rejects_a_band_entered_at_the_end(tmp_path, capsys):
     # a slow ramp reaches 100 nA only at the stop, so it never shows that it holds
     path = settle_record(tmp_path, "ramp.dat", lambda time: 100e-9 * time / 180e-6)
-    assert measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE) == 1
-    assert capsys.readouterr().out == ""
+    assert_no_figure(measure.main(["settle", "--record", "wake", path, "5e-6", "180e-6"] + WAKE), capsys)
 
 
 @pytest.mark.parametrize("final, passes", [(0.77e-6, True), (1.32e-6, True), (0.45e-6, False),
@@ -221,13 +221,11 @@ def test_settle_within_a_factor_of_the_design_current(tmp_path, capsys, final, p
     path = write_table(tmp_path / "startup.dat", ["time", "iprobe"], np.column_stack([time, signal]))
     status = measure.main(["settle", "--record", "startup_us", path, "0", "60e-6", "--signal", "iprobe",
                            "--name", "startup_us", "--expect", "1e-6", "--factor", "2"])
-    out = capsys.readouterr().out
     if passes:
         assert status == 0
-        assert float(out.split(" = ")[1]) == pytest.approx(3.0, abs=0.02)
+        assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(3.0, abs=0.02)
     else:
-        assert status == 1
-        assert out == ""
+        assert_no_figure(status, capsys, "outside")
 
 
 def test_settle_command_needs_its_expected_value(tmp_path):
@@ -336,26 +334,19 @@ def test_frame_command_rejects_a_dead_record(tmp_path, capsys):
     columns["i(vcapb)"] = np.zeros_like(columns["time"])
     columns["v(out)"] = np.zeros_like(columns["time"])
     path = write_frame(tmp_path / "dead.dat", columns)
-    assert measure.main(["frame", path, "--within", "0.1"]) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "mirrored current" in err
+    assert_no_figure(measure.main(["frame", path, "--within", "0.1"]), capsys, "mirrored current")
 
 
 def test_frame_command_rejects_a_stuck_record(tmp_path, capsys):
     path = write_frame(tmp_path / "stuck.dat", frame_columns(reset_current=5.37e-9))
-    assert measure.main(["frame", path, "--within", "0.1"]) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "5.37e-09" in err
+    assert_no_figure(measure.main(["frame", path, "--within", "0.1"]), capsys, "5.37e-09")
 
 
 def test_frame_command_rejects_a_falling_output(tmp_path, capsys):
     columns = frame_columns()
     columns["v(out)"] = 1.4 - columns["v(out)"]
     path = write_frame(tmp_path / "falling.dat", columns)
-    assert measure.main(["frame", path, "--within", "0.1"]) == 1
-    assert "not both positive" in capsys.readouterr().err
+    assert_no_figure(measure.main(["frame", path, "--within", "0.1"]), capsys, "not both positive")
 
 
 def test_frame_command_rejects_a_record_cut_before_the_sample(tmp_path, capsys):
@@ -393,8 +384,7 @@ def test_frames_command_rejects_dead_missing_or_repeated_records(tmp_path, capsy
     dead_columns = frame_columns(iph=50e-9)
     dead_columns["i(vcapb)"] = np.zeros_like(dead_columns["time"])
     dead = write_frame(tmp_path / "dead.dat", dead_columns)
-    assert measure.main(["frames", "--within", "0.1"] + good + [dead]) == 1
-    assert "mirrored current" in capsys.readouterr().err
+    assert_no_figure(measure.main(["frames", "--within", "0.1"] + good + [dead]), capsys, "mirrored current")
     assert measure.main(["frames", "--within", "0.1"] + good + [str(tmp_path / "absent.dat")]) == 1
     assert "no such data file" in capsys.readouterr().err
     assert measure.main(["frames", "--within", "0.1"] + good + good[:1]) == 1
@@ -438,10 +428,7 @@ def test_power_command_takes_the_worst_sleep_in_either_order(tmp_path, capsys):
 
 def test_power_command_rejects_a_dead_channel(tmp_path, capsys):
     path = power_record(tmp_path / "power.dat", mirrored=0.0)
-    assert measure.main(["power", path, "--within", "0.1"] + POWER_SLEEPS) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "mirrored current" in err
+    assert_no_figure(measure.main(["power", path, "--within", "0.1"] + POWER_SLEEPS), capsys, "mirrored current")
 
 
 def test_power_command_rejects_a_sleep_window_outside_power_down(tmp_path, capsys):

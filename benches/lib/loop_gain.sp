@@ -6,14 +6,54 @@
 * the hold Rhold and Vhold on gn.
 
 .control
+* Closed loop, swept down from 200 nA so that every point starts from a
+* running loop. A cold operating point at 5 nA can settle on the loop's
+* zero-current state, with det floating up by about 0.4 V.
+alter rhold = 1e15
+dc idet 200n 5n -5n
+let mirrored = i(vcapb)
+let bias = v(det)
+let gn_swept = v(gnprobe)
+let gn_at = gn_swept[39]
+let mirrored_at = mirrored[39]
+let bias_at = bias[39]
+set gn_5n = $&gn_at
+set mirrored_5n = $&mirrored_at
+set bias_5n = $&bias_at
+let gn_at = gn_swept[20]
+let mirrored_at = mirrored[20]
+let bias_at = bias[20]
+set gn_100n = $&gn_at
+set mirrored_100n = $&mirrored_at
+set bias_100n = $&bias_at
+let gn_at = gn_swept[0]
+let mirrored_at = mirrored[0]
+let bias_at = bias[0]
+set gn_200n = $&gn_at
+set mirrored_200n = $&mirrored_at
+set bias_200n = $&bias_at
+destroy $curplot
+
 setplot new
 set results = $curplot
 let currents = vector(3)
 let currents[0] = 5n
 let currents[1] = 100n
 let currents[2] = 200n
+let holds = vector(3)
+let holds[0] = $gn_5n
+let holds[1] = $gn_100n
+let holds[2] = $gn_200n
+let ratios = vector(3)
+let ratios[0] = $mirrored_5n / 5n
+let ratios[1] = $mirrored_100n / 100n
+let ratios[2] = $mirrored_200n / 200n
+let biases = vector(3)
+let biases[0] = $bias_5n
+let biases[1] = $bias_100n
+let biases[2] = $bias_200n
+let carried = (abs(ratios - 1) lt 0.1) and (abs(biases) lt 0.05)
 let gains = vector(3)
-let carried = vector(3)
 
 let k = 0
 while k < 3
@@ -23,21 +63,8 @@ while k < 3
   set current_text = $&current_now
   set high_text = $&current_high
   set step_text = $&current_step
-
-  * Closed loop, swept up from 2.5 nA. Each point starts from the last,
-  * because a cold operating point at 100 nA fails in some samples.
-  alter rhold = 1e15
-  dc idet 2.5n $current_text 2.5n
-  let last = length(v(gnprobe)) - 1
-  let gn_now = v(gnprobe)[last]
-  let ratio_now = i(vcapb)[last] / $current_text
-  let bias_now = v(det)[last]
-  set gn_text = $&gn_now
-  set ratio_text = $&ratio_now
-  set bias_text = $&bias_now
-  destroy $curplot
-  setplot $results
-  let carried[k] = (abs($ratio_text - 1) lt 0.1) and (abs($bias_text) lt 0.05)
+  let hold_now = holds[k]
+  set gn_text = $&hold_now
 
   * gn held at its own point, photocurrent stepped by 2 %
   alter vhold dc = $gn_text
