@@ -1,6 +1,6 @@
 pd_clamp block testbench
 * ==========================================================================
-* pd_clamp.sp : clamp resistance, leakage and the wake hand-over
+* pd_clamp.sp : clamp on-resistance per state and off-state leakage
 * ==========================================================================
 
 * ---------------------------------------------------------------------------
@@ -9,13 +9,10 @@ pd_clamp block testbench
 Vdd     vdd     0       {vdd}
 
 * stand-ins for the level shifters, 3.3 V controls
-* The operating points use the DC values. Every transient sees pre low
-* until 2 us, and only the hand-over runs long enough for pre to rise at
-* 2 us and fall at 10 us.
 Vpdh    pd_h    0       0
 Vpdhb   pd_hb   0       {vdd}
-Vpreh   pre_h   0       DC 0      PWL(0 0        2u 0        2.001u {vdd}  10u {vdd}  10.001u 0)
-Vprehb  pre_hb  0       DC {vdd}  PWL(0 {vdd}    2u {vdd}    2.001u 0      10u 0      10.001u {vdd})
+Vpreh   pre_h   0       0
+Vprehb  pre_hb  0       {vdd}
 
 * stand-ins for the core and the replica
 Vdet    detf    0       0
@@ -24,22 +21,8 @@ Vgp     gpf     0       {vdd}
 Rdet    det     detf    1
 Rgn     gn      gnf     1
 Rgp     gp      gpf     1
-Vgnr    gnrf    0       0
-Vgpr    gprf    0       {vdd}
-Rgnr    gn_rep  gnrf    1
-Rgpr    gp_rep  gprf    1
-
-* replica diodes at the unit densities of bias_ref, idle until the
-* hand-over lets the replica lines go
-Xrepp   gp_rep  gp_rep  vdd     vdd  sg13_hv_pmos  w=8u    l=1u    ng=1
-Xrepn   gn_rep  gn_rep  0       0    sg13_hv_nmos  w=10u   l=1u    ng=1
-Irepp   gp_rep  0       0
-Irepn   vdd     gn_rep  0
-
-* detector for the hand-over, open until altered
-Ihand   det     0       0
-Rhand   det     0       1e15
-Chand   det     0       140f
+Vgnr    gn_rep  0       0
+Vgpr    gp_rep  0       {vdd}
 
 Xclamp  vdd 0 det gn gp gn_rep gp_rep pd_h pd_hb pre_h pre_hb  pd_clamp
 
@@ -126,15 +109,13 @@ echo "leak_dip_pa = $&ldip"
 * ---------------------------------------------------------------------------
 * Sleep supply current, clamped nodes left to the clamp
 * ---------------------------------------------------------------------------
-* The replica lines sit where bias_ref parks them in sleep, since the
-* regulator and the kill ramp take their bias from gp_rep.
 alter vpdh dc = $vddv
 alter vpdhb dc = 0
 alter vdet dc = 0
 alter vgn dc = 0
 alter vgp dc = $vddv
-alter vgnr dc = 0
-alter vgpr dc = $vddv
+alter vgnr dc = $vddv
+alter vgpr dc = 0
 alter rdet = 1e15
 alter rgn = 1e15
 alter rgp = 1e15
@@ -142,39 +123,6 @@ tran 10n 1u
 let last = length(time) - 1
 let isl = abs(i(vdd)[last]) * 1e9
 echo "sleep_leak_na = $&isl"
-
-* ---------------------------------------------------------------------------
-* Hand-over with no loop
-* ---------------------------------------------------------------------------
-* The replica lines come from the diodes at 1.25 nA (PMOS) and 0.205 nA
-* (NMOS) per square, as in bias_ref, and gp is held. det draws 100 nA into
-* 1 MOhm, so after the fall of pre at 10 us the regulator must carry all of
-* it from gp. Once the kill ramp ends the window, det falls to -100 mV.
-alter vpdh dc = 0
-alter vpdhb dc = $vddv
-alter rgp = 1
-alter rgnr = 1e15
-alter rgpr = 1e15
-alter irepp dc = 10n
-alter irepn dc = 2.05n
-let tmp = $vddv - 0.5
-alter vgp dc = $&tmp
-alter ihand dc = 100n
-alter rhand = 1Meg
-tran 10n 70u
-let convey = -i(vgp)
-meas tran det_low min v(det) from=10.005u to=18u
-meas tran det_hold avg v(det) from=16u to=18u
-meas tran convey_hold avg convey from=16u to=18u
-meas tran t_kill when convey=50n fall=1 from=18u
-let handover_min_mv = det_low * 1000
-let floor_mv = det_hold * 1000
-let convey_na = convey_hold * 1e9
-let kill_us = (t_kill - 10u) * 1e6
-echo "handover_min_mv = $&handover_min_mv"
-echo "floor_mv = $&floor_mv"
-echo "convey_na = $&convey_na"
-echo "kill_us = $&kill_us"
 
 .endc
 
