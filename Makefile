@@ -37,16 +37,16 @@ gmid: tables
 	$(PYTHON) scripts/gmid.py plot --table build/gmid --out doc/gmid.png
 
 # doc/frame.png is committed, so this target rewrites it
-plots: setup
+plots: setup layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner typical --out build/plots/frame
 	$(PYTHON) scripts/plot_frame.py build/plots/frame/spec/frame/typical/frame.dat --out doc/frame.png \
 	  --title "Frame at 100 nA, typical corner, schematic (make plots)"
 
-frame: setup
+frame: setup layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=wake CORNER=slow
-bench: setup
+bench: setup layout
 	@test -n "$(BENCH)" || { echo "make: give BENCH=name" >&2; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -57,7 +57,7 @@ CROSS_CONFIG  := benches/crossings/crossings.toml
 CROSS_CORNERS := fast_low,slow_high,slow_bcs,fast_wcs
 CROSS_BENCHES := block_cmi_core block_pd_clamp block_bias_ref block_level_shift block_col_buffer frame startup
 
-crossings: setup
+crossings: setup layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@# a missed row is a result to record, so every bench runs and keeps its exit status
 	for bench in $(CROSS_BENCHES); do \

@@ -157,13 +157,15 @@ on the schematic unless the row says extracted.
      - At the release MN1's gate sits at the replica's 5 nA point, so det
        must fall by n UT ln(220/5) before MN1 carries the photocurrent. It
        does so in tens of ns on 140 fF, while the loop needs about 3 us
-       (excursion bench, -114, -104 and -125 mV at typical, slow and fast).
-     - A paced release alone was not enough: an ideal current source
-       fading over 3 or 8 us in place of the clamp still gave -90 and
-       -75 mV, and the wake took over 55 us. The wake clamp now fades from
-       the fall of pre, and a floor regulator draws the missing current from
-       gp into det below about -4 mV, so the loop mirrors the photocurrent
-       at once. det stays within -22 to +37 mV at every corner.
+       (excursion bench, attempt 1: -114, -104 and -125 mV at typical, slow
+       and fast).
+     - Open. Attempt 2, an ideal current source fading over 3 or 8 us in
+       place of the clamp, still gave -90 and -75 mV, and the wake took over
+       55 us. Attempt 3, a fading wake clamp with a floor regulator that
+       drew the missing current from gp into det below about -4 mV, held det
+       within -22 to +37 mV at every corner, but was withdrawn (last rows of
+       this table). The product keeps attempt 1, and the row wake_det_low is
+       listed as missed.
    * - The regulator held det at +31 mV at slow and kicked it to +98 mV
      - Its output had no defined state in sleep, and charging the wake
        clamp's gate at the pd edge coupled into det.
@@ -181,6 +183,16 @@ on the schematic unless the row says extracted.
      - The floor sits about 4 mV below vss, and the end is a slow ramp,
        20 to 56 us after the fall of pre over the corners. The wake time is
        40 to 41 us.
+   * - The regulator left the loop's operating point ill-defined
+     - Its kill ramp and its drain node run on nA and pA currents, so in the
+       static reset state of the DC benches some nodes were defined only by
+       leakage. In mismatch samples the operating point fell back to
+       ngspice's transient solution, and the loop bench printed A = 62 to 75
+       at typical and no figure in other samples, even with a 40 pA leaker
+       on the drain node and reltol = 1e-6.
+     - The regulator was withdrawn, and pd_clamp keeps the two short clamps
+       of attempt 1. Its netlist stays in the project's history. A kill state
+       defined by a control level, not by a ramp, would be the next attempt.
    * - The integrating node lost 16 % of the signal after extraction
      - The 30 MP6 fingers were spread over the cascode array, and pout ran
        along every row at 0.3 um from the p5 and vdd tracks, 366 fF of

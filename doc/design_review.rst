@@ -64,7 +64,9 @@ Fix column come from the block benches and from ``make crossings`` of
    * - R7
      - The det clamp conducts when det dips below -V_T during start-up.
      - minor
-     - Long-L clamp, and the replica keeps det near zero.
+     - Long-L clamp at first. The replica did not keep det near zero
+       (finding D1), so det is now held through wake by short clamps and
+       released with the preset.
      - startup bench, row loop_startup
    * - R8
      - Read noise was understated. MP1 and MP5 each add full shot noise.
@@ -122,8 +124,10 @@ Fix column come from the block benches and from ``make crossings`` of
 2. Changes to the plan
 ----------------------
 
-Design work changed the plan in the points below. They have not yet had an
-independent review of their own, which signoff/pending lists.
+Design work changed the plan in the points below. The first seven were
+reviewed with the first cut (section 3). The last three came with the
+repairs of that review and have not had an independent review of their own,
+which signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +143,8 @@ independent review of their own, which signoff/pending lists.
        integrated charge.
    * - A = 0.931 instead of 0.95
      - Impact ionisation lifts A by about 0.015 at the fast corner and
-       3.6 V. MP2 and MP4 take 2.45 um fingers.
+       3.6 V. MP2 and MP4 took 2.45 um fingers, later replaced by the
+       count ratio of one unit finger (A = 28/30).
    * - Weak-inversion beta multiplier on rppd
      - 0.77 to 1.32 times typical current over the corners, against 0.4 to
        3 times for strong inversion on rhigh.
@@ -150,3 +155,119 @@ independent review of their own, which signoff/pending lists.
    * - Follower gain 0.999 instead of 0.97
      - The follower's bulk is tied to its own source, so the transimpedance
        is 5.11 MOhm at typical, within the function rows' windows.
+   * - A = 28/30 by the count of one unit finger, MP3 to MP6 of the same
+       unit
+     - Finding D3. The mirror and its cascodes share one finger, 1.7 um by
+       10 um, so both arrays are drawn in common centroid.
+   * - det clamped through wake and released with the replica preset
+     - Finding D1. Two short clamps, on pd_h and on pre_h, replace the long
+       stack on pd_h.
+   * - MP6 drawn as a compact group beside the select switch
+     - Spread over the cascode array, its drain net pout carried 366 fF and
+       took 16 % of the integrated current. MP3 and MP4 keep their own
+       common centroid.
+
+3. Review of the first cut
+--------------------------
+
+The first cut was reviewed by reading the specification, the cells, the
+benches and the project's documents, with three short simulations. The
+table below gives each finding, its severity, the fix taken and the run
+that covers it. Rows marked open are listed in signoff/pending. Figures
+come from the sign-off run of ``make test`` on 2026-12-22 unless a bench run
+is named, extracted where the core is part of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every wake threw det to -0.28 to -0.45 V, because the long det clamp
+       opened on the pd edge and put about 40 fC on det.
+     - serious
+     - Partly fixed, open. det is held through wake by two short clamps and
+       released with the replica preset, which takes the excursion to
+       -104 to -125 mV at 220 nA and +24 to +36 mV in the dark. At the
+       release MN1's gate sits at the 5 nA point, so det must fall by
+       n UT ln(I/5 nA) before the loop follows. A floor regulator that drew
+       the photocurrent from gp met the +-50 mV row in transient but left
+       the loop's operating point ill-defined in mismatch samples and was
+       withdrawn (design notes, section 5).
+     - excursion bench, rows wake_det_high (met) and wake_det_low (missed,
+       pending)
+   * - D2
+     - Settling rows passed on a dead circuit (wake_us 1.43 with pre held,
+       startup_us 1.00 with a dead reference, gain_max near 0).
+     - serious
+     - Each settling figure is printed only when the final value lies in
+       its window (mirrored current within 5 % of 100 nA, probe current
+       within a factor of two of 1 uA). The loop, frame, linearity, power
+       and start-up benches first check that the loop carries the
+       photocurrent. A dead record gives no figure, so its row fails. One
+       case is a listed miss: with pre held at 5 nA the start-up bench
+       still prints loop_vdet_mv.
+     - tests of scripts/measure.py; fault preset_never_released on
+       wake_time; wake, startup and loop benches
+   * - D3
+     - A was set by a finger-width step, so the mirror could not be drawn
+       in common centroid.
+     - serious
+     - One unit finger for MP1 to MP6 and one for MN1 and MN2. A = 28/30
+       by count, drawn in common centroid. The worst sample of A is given
+       in the README.
+     - loop_gain on the extracted core; core_loop_gain in the core's own
+       configuration
+   * - D4
+     - The frame and linearity steps started 100 ns after the rst edge and
+       missed 0.9 % of the integration, and charge and voltage used two
+       windows.
+     - serious
+     - One measurement in scripts/measure.py reads the reset level at the
+       rst edge and both the output step and the charge over one window.
+       A known-answer deck, an ideal current into an ideal capacitor, gives
+       I T / C within 0.0002 %.
+     - frame and linearity benches; test of tests/cases/ideal_frame.sp
+   * - D5
+     - Power-down current was read only before the first frame.
+     - serious
+     - The figure is the worse of the sleep before and the sleep after a
+       frame at 200 nA, both supplies and the four control sources counted.
+     - powerdown_current
+   * - D6
+     - The read-noise estimate used the buffer's noise from 1 Hz and full
+       kTC, unlike the two-sample readout.
+     - minor
+     - Open. The two-sample weighting belongs to the model, which is not
+       built yet. The stretch row still prints the old estimate.
+     - model's noise record (pending)
+   * - D7
+     - vcasp left MP1 and MP3 short of saturation at fast_low and fast_wcs.
+     - minor
+     - Open. vcasp is re-centred, but with the unit cascode no single vcasp
+       saturates both MP3 at 5 nA and MP1 at 220 nA at ff and 85 C. The
+       shortfall is split, at worst -36 mV (fast_wcs), and A moves by less
+       than 0.1 %.
+     - bias_ref block bench at the crossings (make crossings)
+   * - D8
+     - In the dark the preset leaves det positive, and below 5 nA the loop
+       settles more slowly than the reset.
+     - minor
+     - det reaches +36 mV in the dark at fast (excursion bench). The loop's
+       settling time against current is a datasheet item.
+     - datasheet (pending)
+   * - D9
+     - Integration can start only 175 us after wake at 5 nA.
+     - minor
+     - A datasheet item.
+     - datasheet (pending)
+   * - D10
+     - The plan's changes had no independent review.
+     - minor
+     - This section reviews the first seven changes of section 2. The last
+       three are pending.
+     - signoff/pending, review_of_changes

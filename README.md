@@ -8,7 +8,10 @@ copies its current onto a 1.5 pF cap_cmim integration capacitor. A PMOS
 source follower drives the 2 pF column line. Between frames the channel is
 powered down, and a replica of the loop presets the mirror gates on wake.
 Every block is a hand-written SPICE subcircuit of the kit's 3.3 V devices,
-except the input devices of the level shifters.
+except the input devices of the level shifters. The core (unit cell,
+switches and Cint) is drawn by a gdstk script, with the pair and the mirror
+in common centroid, and every channel bench simulates its extracted
+netlist.
 
 ```
                      vdd (3.0 to 3.6 V)
@@ -20,7 +23,7 @@ except the input devices of the level shifters.
   det ──┬── cmi_core: MN1 ─ MP1/MP3 ═ MP2/MP4 ─ MN2,  MP5/MP6 ─ sel ─┬─ cap ── col_buffer ── out (2 pF)
         │                                              Cint 1.5 pF ═ rst
         │                                                   cap_b ── vss
-     pd_clamp (det, gn, gp to the rails in sleep; gn, gp to the replica in pre)
+     pd_clamp (det, gn, gp to the rails in sleep; det held and gn, gp at the replica in pre)
 ```
 
 | Block | File | Ports |
@@ -32,39 +35,45 @@ except the input devices of the level shifters.
 | level_shift | cells/level_shift.spice | vdd vdd_logic vss in out outb |
 | channel (top) | cells/channel.spice | vdd vdd_logic vss det out pd pre rst sel cap_b |
 
-A frame runs sleep, wake (25 us, replica preset), reset (150 us), integrate
-(8 us) and sample (2 us). The benches drive it from 1.2 V sources through
-1 kOhm until the sequencer exists.
+A frame runs sleep, wake (25 us, replica preset, det held), reset (150 us),
+integrate (8 us) and sample (2 us). The benches drive it from 1.2 V sources
+through 1 kOhm until the sequencer exists.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/channel.toml`
-(`make test` on 2026-12-21), on the schematic: no block is drawn yet.
-Corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives)
-and fast (ff, 3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed
-mismatch samples at each corner, and the worst sample is given.
+Every figure below comes from one run of `make test` on 2026-12-22, the
+fresh-clone CI run (`signoff run signoff/core.toml`, then `signoff run
+signoff/channel.toml`). Every channel bench simulates the extracted core
+(capacitance only) with the other blocks as schematics, so the source is
+given as "extracted core". Corners are typical (tt, 3.3 V, 27 C), slow (ss,
+3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Rows
+with samples ran 15 fixed-seed mismatch samples at each corner, and the
+worst sample is given.
 
-The table lists every row of the specification, its limit, the worst figure
-over the corners (and samples) and where it occurred.
+The table lists every row of the specification, the design's own wake rows
+and the core's row, with the worst figure over the corners (and samples).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| charge_capacity | at least 1.0e7 e- | 1.063e7 e- | typical | met, schematic |
-| integral_nonlinearity | at most 0.5 % FS | 0.036 % FS | fast | met, schematic |
-| detector_bias_high | -5 to 5 mV | -1.83 mV | typical, sample 13 | met, schematic |
-| detector_bias_low | -5 to 5 mV | -2.05 mV | typical, sample 13 | met, schematic |
-| injection_efficiency | at least 97 % | 99.07 % | typical, sample 13 | met, schematic |
-| no_latch | at most 0 | 0 in every sample | all corners | met, schematic |
-| loop_gain | at most 0.99 | 0.961 | fast, sample 1 | met, schematic |
-| reference_startup | at most 20 us | 2.02 us | slow | met, schematic |
-| loop_startup | -5 to 5 mV | -1.27 mV | typical | met, schematic |
-| wake_time | at most 50 us | 35.0 us | fast | met, schematic |
-| powerdown_current | at most 100 nA | 5.6 nA | fast (the only corner of the row) | met, schematic |
-| active_power | at most 100 uW | 38.7 uW | typical (the only corner of the row) | met, schematic |
-| function_typical | 4.8 to 5.87 MOhm | 5.11 MOhm | typical | met, schematic |
-| function_corners | 4.27 to 6.4 MOhm | 4.65 MOhm (5.71 at fast) | slow | met, schematic |
+| charge_capacity | at least 1.0e7 e- | 1.054e7 e- | typical | met, extracted core |
+| integral_nonlinearity | at most 0.5 % FS | 0.064 % FS | fast | met, extracted core |
+| detector_bias_high | -5 to 5 mV | -1.80 mV | typical, sample 15 | met, extracted core |
+| detector_bias_low | -5 to 5 mV | -2.01 mV | typical, sample 15 | met, extracted core |
+| injection_efficiency | at least 97 % | 99.09 % | typical, sample 15 | met, extracted core |
+| no_latch | at most 0 | 0 in every sample | all corners | met, extracted core |
+| loop_gain | at most 0.99 | 0.956 | fast, sample 8 | met, extracted core |
+| core_loop_gain | at most 0.99 | 0.950 | typical, sample 12 (the row's only corner) | met, extracted |
+| reference_startup | at most 20 us | 1.95 us | slow | met, extracted core |
+| loop_startup | -5 to 5 mV | -1.24 mV | typical | met, extracted core |
+| wake_time | at most 50 us | 36.9 us | fast | met, extracted core |
+| powerdown_current | at most 100 nA | 5.33 nA | fast (the only corner of the row) | met, extracted core |
+| active_power | at most 100 uW | 38.7 uW | typical (the only corner of the row) | met, extracted core |
+| function_typical | 4.8 to 5.87 MOhm | 5.10 MOhm | typical | met, extracted core |
+| function_corners | 4.27 to 6.4 MOhm | 4.64 MOhm (5.69 at fast) | slow | met, extracted core |
+| wake_det_high (own row) | -50 to 50 mV | +36.4 mV | fast, in the dark | met, extracted core |
+| wake_det_low (own row) | -50 to 50 mV | -124.8 mV | fast, 220 nA | missed, extracted core |
 | model_agreement | at most 2 % | not measured | | open, model not built |
-| read_noise (stretch) | at most 1,000 e- rms | 1,221 e- rms (1,142 at typical) | slow at 85 C | missed, schematic estimate |
+| read_noise (stretch) | at most 1,000 e- rms | 1,230 e- rms (1,077 at typical) | slow at 85 C | missed, estimate |
 | sequencer_failures | at most 0 | not measured | | open, sequencer not built |
 | sequencer_checks | at least 50 | not measured | | open, sequencer not built |
 | sequencer_reset | at most 0 | not measured | | open, sequencer not built |
@@ -72,11 +81,15 @@ over the corners (and samples) and where it occurred.
 | flow_hold_slack | at least 0 ns | not measured | | open, flow not built |
 | flow_violations | at most 0 | not measured | | open, flow not built |
 
-The stretch row read_noise gates nothing and is missed. Its estimate adds
-the mirrored current's noise from .noise, weighted by the 8 us window, kTC of
-the measured Cint, and the column buffer's own noise on the 2 pF line taken
-from 1 Hz, which is the largest term. Open rows and parts not built yet are
-listed in signoff/pending, which CI prints.
+The core passes DRC and LVS, and SIGNOFF PASS is its verdict. The channel's
+verdict is SIGNOFF OPEN: every failure is on signoff/pending. wake_det_low
+is missed because at the release of the preset MN1's gate sits at the
+replica's 5 nA point, so det falls by n UT ln(I/5 nA) before the loop
+follows. Three attempts at it are recorded in doc/design_notes.rst. The
+stretch row read_noise gates nothing and still uses the first cut's
+estimate, whose two-sample weighting waits for the model. The loop bench
+printed a note that one operating point converged only by ngspice's
+transient fallback; every sample's figure lay within the row.
 
 ## Tools
 
@@ -87,7 +100,9 @@ The project needs these tools on the machine:
   pending list.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit, found through
   `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
-- Python 3 with the packages of requirements.txt, which `make` installs.
+- KLayout, Magic and netgen, which signoff runs for DRC, LVS and extraction.
+- Python 3 with the packages of requirements.txt (gdstk among them), which
+  `make` installs.
 
 ## Use
 
@@ -100,19 +115,28 @@ make frame
 make test
 ```
 
-Other targets: `make bench BENCH=wake CORNER=slow` runs one bench at one
-corner, `make gmid` redraws doc/gmid.png from a fresh gm/ID sweep, and
+Other targets: `make layout` draws the core into build/gds/cmi_core.gds,
+`make layout-plot` redraws doc/layout_core.png from it, `make bench
+BENCH=wake CORNER=slow` runs one bench at one corner, `make gmid` redraws
+doc/gmid.png from a fresh gm/ID sweep, and
 `make crossings` runs each block's bench and the frame at the crossings of
 the specification's ranges (recorded in doc/crossings.rst).
 
 CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
-`make test` and ends with signoff's verdict. On this 8-core machine `make test` took 5 min 43 s (35 min of CPU), so a 2-core machine needs about 20 min. `.ci/run` on a fresh clone with an empty HOME took 5 min 49 s, package installs included.
+`make test` and ends with signoff's verdict. `.ci/run` on a fresh clone with
+an empty HOME took 23 min 5 s on this 8-core machine (77 min of CPU), package
+installs included. The power bench alone takes about 15 min at the typical
+corner, so a 2-core machine needs about 45 min.
 
 ## Documents
 
 - doc/design_review.rst, the review of the plan and the run that covers
   each finding
 - doc/design_notes.rst, each design failure met with its cause and fix
+- doc/layout.rst, the drawn core: floorplan, unit fingers, centroid
+  patterns and extracted figures
+- doc/layout_core.png, the core's layout, drawn by `scripts/plot_layout.py`
+  from the GDS that `scripts/layout_core.py` writes (`make layout-plot`)
 - doc/crossings.rst, the crossing runs
 - doc/gmid.png, gm/ID of the HV devices, drawn by `scripts/gmid.py plot`
   from the table that `scripts/gmid.py sweep` makes (`make gmid`)
