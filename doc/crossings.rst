@@ -6,8 +6,11 @@ Corner crossings
 
 The locked corners move process, supply and temperature together. Each
 block's own bench, the whole frame and the start-up bench were also run once
-at the crossings below, on the schematic, by ``make crossings`` on
-2026-12-21 (no mismatch). The corners are defined in
+at the crossings below, on the first cut's schematic, by ``make crossings``
+on 2026-12-21 (no mismatch). Section 2 keeps those figures. They were not
+run again after the unit-finger mirror, the new det clamp and the drawn
+core, apart from the runs of section 3 and the bias_ref block bench of the
+design notes (section 5). The corners are defined in
 benches/crossings/crossings.toml.
 
 .. list-table::
@@ -145,3 +148,38 @@ At fast_low and fast_wcs, bias_ref's vcasp leaves MP3 (at 5 nA) and MP1 (at
 220 nA) 12 to 31 mV short of the model's saturation voltage. The unit cell's
 block bench shows that A and the output ratio move by less than 0.1 % there,
 because MP1, MP2 and MP5 share the same source-drain voltage.
+
+3. Mismatch at fast_low
+-----------------------
+
+The crossing fast_low (ff, 3.0 V, 85 C, bcs passives) gave the most
+negative nominal detector bias of the first cut. The bias and injection
+benches were run there once more with 15 fixed-seed mismatch samples, on
+the extracted core with the other blocks as schematics, by ``signoff sim
+benches/crossings/crossings.toml bias injection --corner fast_low --samples
+15`` on 2026-12-22, outside CI. The worst samples are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Worst of 15
+     - Range
+     - Limit
+   * - bias vdet_max_mv
+     - -2.06 (sample 15)
+     - -2.06 to -0.38
+     - -5 to 5
+   * - bias vdet_min_mv
+     - -2.40 (sample 15)
+     - -2.40 to -0.68
+     - -5 to 5
+   * - injection efficiency_pct
+     - 98.92 (sample 15)
+     - 98.92 to 99.76
+     - at least 97
+   * - injection latched
+     - 0
+     - 0 in every sample
+     - 0
