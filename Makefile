@@ -40,7 +40,7 @@ gmid: tables
 plots: setup layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner typical --out build/plots/frame
 	$(PYTHON) scripts/plot_frame.py build/plots/frame/spec/frame/typical/frame.dat --out doc/frame.png \
-	  --title "Frame at 100 nA, typical corner, schematic (make plots)"
+	  --title "Frame at 100 nA, typical corner, extracted core (make plots)"
 
 frame: setup layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)

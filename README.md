@@ -141,5 +141,6 @@ corner, so a 2-core machine needs about 45 min.
 - doc/gmid.png, gm/ID of the HV devices, drawn by `scripts/gmid.py plot`
   from the table that `scripts/gmid.py sweep` makes (`make gmid`)
 - doc/frame.png, one frame at 100 nA at the typical corner on the
-  schematic, drawn by `scripts/plot_frame.py` from the frame bench
-  (`make plots`)
+  extracted core, drawn by `scripts/plot_frame.py` from the frame bench
+  (`make plots` on 2026-12-22). det leaves the plot at the release of the
+  preset, the missed wake_det_low row.
