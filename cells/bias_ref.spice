@@ -33,9 +33,10 @@ Xcsu   kick    vss     cap_cmim  w=10u  l=10u                            ; 150 f
 * ---------------------------------------------------------------------------
 * vdd - vcasp is the sum of two weak-inversion PMOS gate voltages, so it
 * follows the threshold of MP1 and MP3 over process and temperature. It
-* splits the margin between MP3 at 5 nA and MP1 at 220 nA.
-Xmca   vy      vy      vdd   vdd  sg13_hv_pmos  w=150u  l=1u    ng=15   ; stands for MP1, IC 0.007, table hv_pmos L=1u
-Xmcb   vcasp   vcasp   vy    vy   sg13_hv_pmos  w=50u   l=0.45u ng=5    ; stands for MP3, bulk at source, short L takes 30 mV off
+* splits the margin between MP3 at 5 nA and MP1 at 220 nA, which at ff and
+* 85 C is short of saturation for both by 17 to 36 mV.
+Xmca   vy      vy      vdd   vdd  sg13_hv_pmos  w=150u  l=1u    ng=15   ; stands for MP1, IC 0.014, table hv_pmos L=1u, width set by a vcasp sweep
+Xmcb   vcasp   vcasp   vy    vy   sg13_hv_pmos  w=50u   l=0.45u ng=5    ; stands for MP3, bulk at source, width set by the same sweep
 Xmnc   vcasp   vn      vss   vss  sg13_hv_nmos  w=10u   l=2u    ng=1    ; 0.25 uA sink, quarter of MNA
 
 * ---------------------------------------------------------------------------

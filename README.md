@@ -125,7 +125,7 @@ the specification's ranges (recorded in doc/crossings.rst).
 CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
 `make test` and ends with signoff's verdict. `.ci/run` on a fresh clone with
 an empty HOME took 23 min 5 s on this 8-core machine (77 min of CPU), package
-installs included. The power bench alone takes about 15 min at the typical
+installs included, and 23 min 58 s when repeated on the final commit. The power bench alone takes about 15 min at the typical
 corner, so a 2-core machine needs about 45 min.
 
 ## Documents
