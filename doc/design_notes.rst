@@ -122,6 +122,13 @@ benches/blocks/level_shift.sp) on the schematic.
        latch states, but a metastable latch would have gone unseen.
      - The transient benches set itl1 = 1000, and the operating point then
        converges directly.
+   * - The planted wake fault was not counted as caught
+     - With pre held, measure.py refused the dead record with exit status 1,
+       and signoff counts a failing post script as an error, not as a
+       missed row (fault run of preset_never_released, 2026-12-22).
+     - A sound record of a dead, stuck or unsettled circuit now prints one
+       "no figure" line and exits 0, so the row has no value and fails.
+       Broken or missing records still exit 1.
 
 5. Unit fingers, wake hand-over and drawn core
 ----------------------------------------------
