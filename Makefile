@@ -8,7 +8,7 @@ CONFIG  := signoff/channel.toml
 JOBS    ?= $(shell nproc)
 CORNER  ?= typical
 
-.PHONY: all setup tables gmid plots frame bench crossings layout layout-plot unit test signoff lock clean
+.PHONY: all setup tables gmid plots frame bench crossings layout layout-plot logic flow unit test signoff lock clean
 
 all: test
 
@@ -78,6 +78,18 @@ layout: setup
 # doc/layout_core.png is committed, so this target rewrites it
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/cmi_core.gds --out doc/layout_core.png
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+# testbench and reset test in Icarus
+logic:
+	bash benches/logic/run.sh
+
+# synthesis to a routed sequencer, with its slack at slow and fast
+flow: setup
+	bash scripts/flow.sh
 
 # ------------------------------------------------------------------------------
 # Verification
