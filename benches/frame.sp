@@ -3,14 +3,19 @@ channel frame testbench
 * frame.sp : one whole frame of the channel at 100 nA
 * ==========================================================================
 .include $ROOT/cells/channel.spice
-.include $ROOT/benches/lib/frame_ctrl.sp
+.include $ROOT/benches/lib/sequencer_rtl.sp
 
 * supplies
 Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
-* controls
-Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+* 10 MHz clock, reset and one start request
+Vclk    clk    0  PULSE(0 {vdd_logic} 50n 5n 5n 45n 100n)
+Vrstn   rst_n  0  PWL(0 0  0.5u 0  {0.5u+5n} {vdd_logic})
+Vstart  start  0  PULSE(0 {vdd_logic} 1u 5n 5n 2u 1)
+
+* sequencer
+Xseq  clk rst_n start pd pre rst sel sample  sequencer_rtl  vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -25,15 +30,17 @@ Cdet  dm   0   100f
 * column line
 Cline out  0   2p
 
-.options method=gear reltol=1e-4 itl1=1000
+* KLU halves the time of each step, which the clock's edges multiply
+.options method=gear reltol=1e-4 itl1=1000 klu
 .control
 set wr_vecnames
 set wr_singlescale
-save v(out) v(rst) v(sel) i(vcapb) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
-tran 20n 190u
+shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
+save v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
+tran 20n 187u
 
 * record for the window measurement and the frame plot
 let iph = 0 * time + @idet[dc]
-wrdata frame.dat v(out) v(rst) v(sel) i(vcapb) iph v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
+wrdata frame.dat v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) iph v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
 .endc
 .end

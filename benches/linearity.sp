@@ -1,57 +1,49 @@
 channel linearity testbench
 * ==========================================================================
-* linearity.sp : frames from sleep at seven currents, 5 to 220 nA
+* linearity.sp : seven frames from sleep, 5 to 220 nA, under the sequencer
 * ==========================================================================
 .include $ROOT/cells/channel.spice
-.include $ROOT/benches/lib/frame_ctrl.sp
+.include $ROOT/benches/lib/sequencer_rtl.sp
 
 * supplies
 Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
-* controls
-Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+* 10 MHz clock, reset and a start request every 190 us
+Vclk    clk    0  PULSE(0 {vdd_logic} 50n 5n 5n 45n 100n)
+Vrstn   rst_n  0  PWL(0 0  0.5u 0  {0.5u+5n} {vdd_logic})
+Vstart  start  0  PULSE(0 {vdd_logic} 1u 5n 5n 2u 190u)
+
+* sequencer
+Xseq  clk rst_n start pd pre rst sel sample  sequencer_rtl  vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
 Vcapb capb 0 0
 
 * detector model and input probe
+* The photocurrent steps to its next value 2 us before each start, while the
+* channel sleeps, so every frame sees one current from its wake on.
 Vin   det  dm  0
-Idet  dm   0   5n
+Idet  dm   0   PWL(0 5n  189u 5n  189.01u 20n  379u 20n  379.01u 50n  569u 50n  569.01u 100n
++                  759u 100n  759.01u 150n  949u 150n  949.01u 200n  1139u 200n  1139.01u 220n)
 Rsh   dm   0   20Meg
 Cdet  dm   0   100f
 
 * column line
 Cline out  0   2p
 
-.options method=gear reltol=1e-4 itl1=1000
+* KLU halves the time of each step, which the clock's edges multiply
+.options method=gear reltol=1e-4 itl1=1000 klu
 .control
 set wr_vecnames
 set wr_singlescale
-save v(out) v(rst) v(sel) i(vcapb)
+shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
+save v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) @idet[current]
+tran 20n 1327u
 
-let currents = vector(7)
-let currents[0] = 5n
-let currents[1] = 20n
-let currents[2] = 50n
-let currents[3] = 100n
-let currents[4] = 150n
-let currents[5] = 200n
-let currents[6] = 220n
-
-* one frame from sleep per current, one record each
-let k = 0
-while k < 7
-  let current_now = currents[k]
-  set current_text = $&current_now
-  set record = linearity_{$&k}.dat
-  alter idet dc = $current_text
-  tran 20n 190u
-  let iph = 0 * time + @idet[dc]
-  wrdata $record v(out) v(rst) v(sel) i(vcapb) iph
-  destroy $curplot
-  let k = k + 1
-end
+* one record of all seven frames, split at the sample strobes
+let iph = @idet[current]
+wrdata linearity.dat v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) iph
 .endc
 .end

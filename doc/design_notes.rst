@@ -225,3 +225,43 @@ on the schematic unless the row says extracted.
        switches lay more than 20 um from a substrate tie.
      - The labels sit on the gate vias, and a vss tie runs up beside the
        capacitor to the switches.
+
+6. Sequencer in the channel benches
+-----------------------------------
+
+Each failure met while bringing the sequencer's RTL into the frame and
+linearity benches through d_cosim is listed below with its cause and fix.
+The figures come from single runs of ``signoff sim`` at the typical corner
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The frame read 4.65 MOhm, and wake and reset together lasted
+       123.5 us instead of 175 us
+     - The clock entered the logic through an adc_bridge with a band
+       between in_low and in_high, where it gives the logic an unknown
+       level. Verilog counts both 0 to x and x to 1 as rising edges, so
+       each clock edge that left an analog time point inside the band
+       counted twice (half of all edges with 1 ns clock edges, 30 % with
+       5 ns).
+     - The bridge has one threshold at half of vdd_logic. The phases then
+       last exactly 250, 1500, 80 and 20 cycles, and the frame reads
+       5.096 MOhm, as with the bench sequence.
+   * - The second transient of the linearity bench ran without its logic
+     - A d_cosim instance runs its Icarus simulation once, and a second
+       ``tran`` in the same deck finds it spent ("This VVP simulation has
+       already run and can not be reused").
+     - The linearity bench runs its seven frames as one transient, with a
+       start every 190 us and the photocurrent stepped in each sleep.
+       measure.py splits the record at the sample strobes.
+   * - A frame took 4 min instead of 40 s
+     - Every edge of the 10 MHz clock is a breakpoint, and the time step
+       after a breakpoint starts at a tenth of the next interval, so 1 ns
+       edges cost about 28 steps a cycle.
+     - The bench clock has 5 ns edges and the RTL benches use KLU, which
+       brought a frame to about 2 min 50 s.

@@ -278,8 +278,7 @@ def integration_window(time, output, reset, select, current):
             "charge": integral(time, current, start, end)}
 
 
-def read_frame(path, within):
-    table = read_table(path)
+def frame_window(table, within, path=""):
     names = ("time", "v(out)", "v(rst)", "v(sel)", "i(vcapb)", "iph")
     time, output, reset, select, current, photo = (column(table, name, path) for name in names)
     iph = photocurrent(photo, path)
@@ -292,6 +291,46 @@ def read_frame(path, within):
     return window
 
 
+def read_frame(path, within):
+    return frame_window(read_table(path), within, path)
+
+
+def rising_crossings(signal):
+    """Indices of the first sample at or above the middle of the signal's
+    swing after each rise through it."""
+    signal = np.asarray(signal, dtype=float)
+    middle = (np.max(signal) + np.min(signal)) / 2
+    above = signal >= middle
+    if np.max(signal) <= np.min(signal):
+        return np.array([], dtype=int)
+    return np.nonzero(~above[:-1] & above[1:])[0] + 1
+
+
+def strobed_frames(table, path=""):
+    """Frames of a record driven by the sequencer, each from the fall of pd
+    to the rise of the sample strobe, where the held output is read."""
+    time = column(table, "time", path)
+    strobes = rising_crossings(column(table, "v(sample)", path))
+    if strobes.size == 0:
+        raise NoFigure(f"{path}: the sample strobe never rises, so no frame ended")
+    wakes = rising_crossings(-column(table, "v(pd)", path))
+    frames = []
+    for number, end in enumerate(strobes, start=1):
+        earlier = wakes[wakes < end]
+        if earlier.size == 0:
+            raise NoFigure(f"{path}: frame {number} has a sample strobe at "
+                           f"{time[end]:.4g} s but pd never fell before it")
+        begin = earlier[-1]
+        frames.append({name: values[begin:end + 1] for name, values in table.items()})
+    return frames
+
+
+def read_strobed_frames(path, within):
+    table = read_table(path)
+    return [frame_window(frame, within, f"{path} frame {number}")
+            for number, frame in enumerate(strobed_frames(table, path), start=1)]
+
+
 # --------------------------------------------------------------------------
 # Commands
 # --------------------------------------------------------------------------
@@ -302,22 +341,23 @@ def linearity_figures(current, step, charge):
             ("capacity_e", charge[top] / ELECTRON)]
 
 
-def run_linearity(args):
-    table = read_table(args.file)
-    current = column(table, "iph", args.file)
-    step = column(table, "vstep", args.file)
-    charge = column(table, "qint", args.file)
-    return linearity_figures(current, step, charge)
-
-
 def run_frame(args):
-    window = read_frame(args.file, args.within)
+    if args.strobe:
+        windows = read_strobed_frames(args.file, args.within)
+        if len(windows) != 1:
+            raise DataError(f"{args.file}: {len(windows)} frames, expected one")
+        window = windows[0]
+    else:
+        window = read_frame(args.file, args.within)
     return [("transimpedance_mohm", window["step"] / window["iph"] / 1e6),
             ("swing_v", window["step"])]
 
 
 def run_frames(args):
-    windows = [read_frame(path, args.within) for path in args.files]
+    if args.strobe:
+        windows = [window for path in args.files for window in read_strobed_frames(path, args.within)]
+    else:
+        windows = [read_frame(path, args.within) for path in args.files]
     return linearity_figures(np.array([window["iph"] for window in windows]),
                              np.array([window["step"] for window in windows]),
                              np.array([window["charge"] for window in windows]))
@@ -398,20 +438,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from bench data files")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    linearity = commands.add_parser("linearity", help="INL and charge capacity")
-    linearity.add_argument("file")
-    linearity.set_defaults(run=run_linearity)
-
     frame = commands.add_parser("frame", help="transimpedance of one frame record")
     frame.add_argument("file")
     frame.add_argument("--within", type=float, required=True,
                        help="relative window of the mirrored current at the fall of rst")
+    frame.add_argument("--strobe", action="store_true",
+                       help="the frame ends at the sequencer's sample strobe, v(sample)")
     frame.set_defaults(run=run_frame)
 
     frames = commands.add_parser("frames", help="INL and charge capacity from frame records")
     frames.add_argument("files", nargs="+")
     frames.add_argument("--within", type=float, required=True,
                         help="relative window of the mirrored current at the fall of rst")
+    frames.add_argument("--strobe", action="store_true",
+                        help="each record holds frames that end at the sample strobe, v(sample)")
     frames.set_defaults(run=run_frames)
 
     settle = commands.add_parser("settle", help="settling time in microseconds, worst of the records")

@@ -61,15 +61,6 @@ def test_inl_rejects_too_few_points():
         measure.endpoint_inl([1.0, 2.0], [1.0, 2.0])
 
 
-def test_linearity_command(tmp_path, capsys):
-    path = write_table(tmp_path / "linearity.dat", ["iph", "vstep", "qint"],
-                       [[5e-9, 0.026, 4e-14], [100e-9, 0.53, 8e-13], [220e-9, 1.144, 1.76e-12]])
-    assert measure.main(["linearity", path]) == 0
-    out = capsys.readouterr().out
-    assert "capacity_e = 1.09851e+07" in out
-    assert "inl_pct = " in out
-
-
 # --------------------------------------------------------------------------
 # Settling
 # --------------------------------------------------------------------------
@@ -393,6 +384,87 @@ def test_frames_command_rejects_dead_missing_or_repeated_records(tmp_path, capsy
 
 
 # --------------------------------------------------------------------------
+# Frames ended by the sequencer's sample strobe
+# --------------------------------------------------------------------------
+
+STROBED_COLUMNS = FRAME_COLUMNS + ["v(pd)", "v(sample)"]
+
+
+def strobed_columns(iph=100e-9, cint=1.5e-12, wake=0.5e-6, strobe=19e-6, tail=21e-6):
+    """An ideal frame as above, with pd falling at wake and the one-cycle
+    sample strobe rising at strobe. After the strobe, pd rises and the
+    output is parked at 0 V, as the column buffer is in power-down."""
+    columns = frame_columns(iph=iph, cint=cint, end=tail)
+    time = columns["time"]
+    columns["v(pd)"] = pwl(time, [(0, 1.2), (wake, 1.2), (wake + 1e-9, 0.0), (strobe + 0.1e-6, 0.0),
+                                  (strobe + 0.101e-6, 1.2), (tail, 1.2)])
+    columns["v(sample)"] = pwl(time, [(0, 0.0), (strobe, 0.0), (strobe + 1e-9, 1.2), (strobe + 0.1e-6, 1.2),
+                                      (strobe + 0.101e-6, 0.0), (tail, 0.0)])
+    parked = time > strobe + 0.11e-6
+    columns["v(out)"] = np.where(parked, 0.0, columns["v(out)"])
+    return columns
+
+
+def joined(*frames):
+    """Frames one after the other on one time axis."""
+    names = list(frames[0])
+    offset, parts = 0.0, {name: [] for name in names}
+    for frame in frames:
+        for name in names:
+            values = frame[name] + offset if name == "time" else frame[name]
+            parts[name].append(values if offset == 0.0 else values[1:])
+        offset += frame["time"][-1]
+    return {name: np.concatenate(parts[name]) for name in names}
+
+
+def test_strobed_frame_reads_the_output_at_the_strobe(tmp_path, capsys):
+    path = write_frame(tmp_path / "frame.dat", strobed_columns(), STROBED_COLUMNS)
+    assert measure.main(["frame", path, "--within", "0.1", "--strobe"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["transimpedance_mohm"]) == pytest.approx(8e-6 / 1.5e-12 / 1e6, rel=1e-4)
+    # without the strobe the parked output at the end of the record is read
+    assert_no_figure(measure.main(["frame", path, "--within", "0.1"]), capsys, "not both positive")
+
+
+def test_strobed_frames_split_one_record_in_either_order(tmp_path, capsys):
+    # the middle frame's capacitor is 2 % small, so its step sits 1 % of full scale above the line
+    frames = [strobed_columns(iph=10e-9), strobed_columns(iph=100e-9, cint=1.5e-12 / 1.02),
+              strobed_columns(iph=200e-9)]
+    for order in (frames, frames[::-1]):
+        path = write_frame(tmp_path / "frames.dat", joined(*order), STROBED_COLUMNS)
+        assert measure.main(["frames", "--within", "0.1", "--strobe", path]) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+        assert float(figures["inl_pct"]) == pytest.approx(1.0, rel=1e-3)
+        assert float(figures["capacity_e"]) == pytest.approx(200e-9 * 8e-6 / measure.ELECTRON, rel=1e-4)
+
+
+def test_strobed_frame_count_must_be_one_for_the_frame_command(tmp_path, capsys):
+    path = write_frame(tmp_path / "two.dat", joined(strobed_columns(), strobed_columns()), STROBED_COLUMNS)
+    assert measure.main(["frame", path, "--within", "0.1", "--strobe"]) == 1
+    assert "2 frames, expected one" in capsys.readouterr().err
+
+
+def test_strobed_frame_rejects_a_sequencer_that_never_samples(tmp_path, capsys):
+    columns = strobed_columns()
+    columns["v(sample)"] = np.zeros_like(columns["time"])
+    path = write_frame(tmp_path / "nostrobe.dat", columns, STROBED_COLUMNS)
+    assert_no_figure(measure.main(["frame", path, "--within", "0.1", "--strobe"]), capsys, "never rises")
+
+
+def test_strobed_frame_rejects_a_channel_never_woken(tmp_path, capsys):
+    columns = strobed_columns()
+    columns["v(pd)"] = np.full_like(columns["time"], 1.2)
+    path = write_frame(tmp_path / "asleep.dat", columns, STROBED_COLUMNS)
+    assert_no_figure(measure.main(["frame", path, "--within", "0.1", "--strobe"]), capsys, "pd never fell")
+
+
+def test_strobed_frame_needs_its_strobe_column(tmp_path, capsys):
+    path = write_frame(tmp_path / "frame.dat", strobed_columns(), STROBED_COLUMNS[:-1])
+    assert measure.main(["frame", path, "--within", "0.1", "--strobe"]) == 1
+    assert "no column 'v(sample)'" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------------
 # Power
 # --------------------------------------------------------------------------
 
@@ -523,7 +595,7 @@ def test_noise_command(tmp_path, capsys):
 # --------------------------------------------------------------------------
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert measure.main(["linearity", str(tmp_path / "absent.dat")]) == 1
+    assert measure.main(["frame", str(tmp_path / "absent.dat"), "--within", "0.1"]) == 1
     assert "no such data file" in capsys.readouterr().err
 
 
@@ -549,9 +621,9 @@ def test_missing_header_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path, capsys):
-    path = write_table(tmp_path / "lin.dat", ["iph", "vstep"], [[1e-9, 0.1], [2e-9, 0.2], [3e-9, 0.3]])
-    assert measure.main(["linearity", path]) == 1
-    assert "no column 'qint'" in capsys.readouterr().err
+    path = write_frame(tmp_path / "frame.dat", frame_columns(), FRAME_COLUMNS[:3] + FRAME_COLUMNS[4:])
+    assert measure.main(["frame", path, "--within", "0.1"]) == 1
+    assert "no column 'v(sel)'" in capsys.readouterr().err
 
 
 def test_noise_without_temperature_fails(tmp_path, monkeypatch, capsys):

@@ -1,9 +1,12 @@
 * ==========================================================================
 * frame_ctrl.sp : bench sequencer, one frame of 1.2 V controls
 * ==========================================================================
-* Stand-in for the sequencer until its RTL runs in the channel benches.
-* Each control comes from an ideal 1.2 V level source with 1 ns edges
-* through 1 kOhm. Times are from the start of the transient.
+* The frame and linearity benches take their controls from the sequencer's
+* RTL. The other benches keep this fixed sequence at the same phase
+* lengths, because the clock's edges make a frame about four times slower
+* to simulate, and some of them hold a phase or move an edge. Each control
+* comes from an ideal 1.2 V level source with 1 ns edges through 1 kOhm.
+* Times are from the start of the transient.
 
 .subckt frame_ctrl pd pre rst sel
 + tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog=1.2
