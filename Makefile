@@ -8,7 +8,7 @@ CONFIG  := signoff/channel.toml
 JOBS    ?= $(shell nproc)
 CORNER  ?= typical
 
-.PHONY: all setup tables gmid plots frame bench crossings layout layout-plot logic flow unit test signoff lock clean
+.PHONY: all setup tables gmid plots frame bench crossings datasheet datasheet-plots model-records layout layout-plot logic flow unit test signoff lock clean
 
 all: test
 
@@ -67,6 +67,20 @@ crossings: setup layout
 	done
 	cat build/crossings/*.txt > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
+
+# Datasheet cases at typical, slow and fast, outside CI. Figures go to
+# build/datasheet/summary.txt, and the target fails when a bench fails.
+datasheet: setup layout
+	bash scripts/datasheet_runs.sh build/datasheet
+
+# doc/datasheet_*.png are committed, so this target rewrites them
+datasheet-plots: setup
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet --out doc --name "make datasheet"
+
+# long records from the model at one corner: make model-records CORNER=slow
+model-records: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model-records/$(CORNER)
+	$(PYTHON) scripts/model_records.py all --params build/model-records/$(CORNER)/spec/model/$(CORNER)/model_parameters.json --out build/model-records/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -9,13 +9,13 @@ channel frame testbench
 Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
-* 10 MHz clock, reset and one start request
+* 10 MHz clock, reset and one start request after 4 us of sleep
 Vclk    clk    0  PULSE(0 {vdd_logic} 50n 5n 5n 45n 100n)
 Vrstn   rst_n  0  PWL(0 0  0.5u 0  {0.5u+5n} {vdd_logic})
-Vstart  start  0  PULSE(0 {vdd_logic} 1u 5n 5n 2u 1)
+Vstart  start  0  PULSE(0 {vdd_logic} 4u 5n 5n 2u 1)
 
 * sequencer
-Xseq  clk rst_n start pd pre rst sel sample  sequencer_rtl  vlog={vdd_logic}
+Xseq  clk rst_n start pd pre rst sel sample busy  sequencer_rtl  vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -37,7 +37,7 @@ set wr_vecnames
 set wr_singlescale
 shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
 save v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
-tran 20n 187u
+tran 20n 190u
 
 * record for the window measurement and the frame plot
 let iph = 0 * time + @idet[dc]

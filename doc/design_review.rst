@@ -125,9 +125,9 @@ Fix column come from the block benches and from ``make crossings`` of
 ----------------------
 
 Design work changed the plan in the points below. The first seven were
-reviewed with the first cut (section 3). The last three came with the
-repairs of that review and have not had an independent review of their own,
-which signoff/pending lists.
+reviewed with the first cut (section 3). The next three came with the
+repairs of that review, and the last two with the sequencer. Those five
+were reviewed in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,16 @@ which signoff/pending lists.
      - Spread over the cascode array, its drain net pout carried 366 fF and
        took 16 % of the integrated current. MP3 and MP4 keep their own
        common centroid.
+   * - The frame and linearity benches run the sequencer's RTL through
+       d_cosim, and the linearity bench runs its seven frames as one
+       transient
+     - Every function row then comes from the channel with its logic. A
+       d_cosim instance runs once per deck, so one transient carries all
+       seven frames, and the held output is read at the sample strobe.
+   * - The bench clock has 5 ns edges and enters the logic at one threshold
+     - A band between in_low and in_high gave the logic an unknown level on
+       each edge, which Verilog counted as a second rising edge (design
+       notes, section 6).
 
 3. Review of the first cut
 --------------------------
@@ -258,16 +268,94 @@ is named, extracted where the core is part of the run.
        settles more slowly than the reset.
      - minor
      - det reaches +36 mV in the dark at fast (excursion bench). The loop's
-       settling time against current is a datasheet item.
-     - datasheet (pending)
+       settling time against current is stated in the datasheet (section
+       7): 216 us at 5 nA and the fast corner, longer than the reset.
+     - datasheet case settle (make datasheet)
    * - D9
      - Integration can start only 175 us after wake at 5 nA.
      - minor
-     - A datasheet item.
-     - datasheet (pending)
+     - The time from the fall of pd to a settled loop is stated in the
+       datasheet (section 7): 77 to 165 us at 5 nA, 34 to 37 us at 100 nA.
+     - datasheet case integration_start (make datasheet)
    * - D10
      - The plan's changes had no independent review.
      - minor
-     - This section reviews the first seven changes of section 2. The last
-       three are pending.
-     - signoff/pending, review_of_changes
+     - This section reviews the first seven changes of section 2, and
+       section 4 the other five.
+     - section 4
+
+4. Review of the later changes
+------------------------------
+
+The last five changes of section 2 were reviewed by one reviewer who had no
+part in them, reading the specification, the plan, the cells, the RTL, the
+benches and the project's documents, with single-corner runs of its own
+(the typical and slow corners, no mismatch samples, extracted core). The
+power, injection, loop, bias, noise and start-up benches, DRC, LVS and the
+flow were not rerun in the review, and the model was not reviewed. The
+table below gives each finding, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The linearity measurement made one frame per sample strobe and never
+       compared the count with the seven starts, so a record with the
+       100 nA frame cut out still gave figures.
+     - medium
+     - ``measure.py frames --count 7`` gives no figure unless every started
+       frame is read.
+     - tests of scripts/measure.py (a frame lost from the middle of a
+       record)
+   * - E2
+     - The linearity bench takes 21 to 22 min a corner under the RTL,
+       close to signoff's default limit of 30 min a run.
+     - medium
+     - The bench allows 60 min, and the README gives the measured CI time.
+     - channel configuration, linearity bench
+   * - E3
+     - vcasp settles in 15 us at slow, three times the plan's 5 us, because
+       the unit cascodes put about 3 pF on it. The bias_ref block bench
+       stood it in with 1 pF and read 4.25 us.
+     - medium
+     - The block bench loads vcasp with 3.2 pF. The pre release at 25 us
+       still comes about 10 us after vcasp settles, and the wake rows are
+       met on the channel, whose vcasp carries the extracted core.
+     - wake bench (wake_time), bias_ref block bench
+   * - E4
+     - The sequencer had no busy output, although the plan's port list
+       gives one, so a start dropped during a frame left no trace.
+     - medium
+     - busy is a registered output, high from the fall of pd to its rise.
+       A start is taken only while busy is low, and the minimum start
+       period is 1,851 cycles (datasheet, section 5).
+     - sequencer testbench (busy against pd in every cycle, at both
+       edges of every frame)
+   * - E5
+     - The d_cosim benches solved their operating point with every logic
+       output at 0, so the channel was awake at time zero and the first
+       frame woke 1.25 us after it.
+     - low
+     - The first start comes 4 us after the release of rst_n, so the frame
+       wakes from a settled sleep.
+     - frame and linearity benches
+   * - E6
+     - The flow's violations figure left out slew, capacitance and fanout
+       violators.
+     - low
+     - The timing script counts every violator line of
+       report_check_types at each corner, and the counts of both corners
+       add to the figure.
+     - tests of scripts/flow_figures.py, flow bench
+   * - E7
+     - The README still described the sequencer as not built.
+     - low
+     - The README follows the datasheet.
+     - README
+

@@ -12,7 +12,8 @@ module sequencer (
     output logic pre,
     output logic rst,
     output logic sel,
-    output logic sample
+    output logic sample,
+    output logic busy
 );
 
     // --------------------------------------------------------------------------
@@ -137,6 +138,7 @@ module sequencer (
             rst    <= 1'b1;
             sel    <= 1'b0;
             sample <= 1'b0;
+            busy   <= 1'b0;
         end else begin
             phase  <= phase_next;
             count  <= count_next;
@@ -145,6 +147,7 @@ module sequencer (
             rst    <= phase_next == SLEEP || phase_next == WAKE || phase_next == RESET;
             sel    <= phase_next == WAKE || phase_next == RESET || phase_next == INTEGRATE;
             sample <= phase_next == SAMPLE && count_next == COUNT_WIDTH'(SAMPLE_CYCLES - 1);
+            busy   <= phase_next != SLEEP;
         end
 
 endmodule

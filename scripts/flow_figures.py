@@ -8,8 +8,13 @@ import re
 import sys
 
 TIMING_KEYS = ("corner", "setup_slack_ns", "hold_slack_ns",
-               "unconstrained", "antenna_violations")
-COUNT_KEYS = ("unconstrained", "antenna_violations")
+               "unconstrained", "antenna_violations", "electrical_violations")
+COUNT_KEYS = ("unconstrained", "antenna_violations", "electrical_violations")
+
+# The same endpoints and nets are checked at both corners, so these counts
+# are taken once. Slew, capacitance and fanout differ by corner and add up.
+SHARED_KEYS = ("unconstrained", "antenna_violations")
+CORNER_KEYS = ("electrical_violations",)
 SLACK_KEYS = ("setup_slack_ns", "hold_slack_ns")
 
 # OpenSTA gives a slack of about 1e30 where no path is timed.
@@ -96,8 +101,10 @@ def figures(drc_path, timing_paths):
         raise ReportError(f"a corner is reported twice: {' '.join(names)}")
 
     violations = count_drc(drc_path)
-    for key in COUNT_KEYS:
+    for key in SHARED_KEYS:
         violations += max(corner[key] for corner in corners)
+    for key in CORNER_KEYS:
+        violations += sum(corner[key] for corner in corners)
     return {
         "setup_slack_ns": min(corner["setup_slack_ns"] for corner in corners),
         "hold_slack_ns": min(corner["hold_slack_ns"] for corner in corners),

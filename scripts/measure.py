@@ -358,6 +358,8 @@ def run_frames(args):
         windows = [window for path in args.files for window in read_strobed_frames(path, args.within)]
     else:
         windows = [read_frame(path, args.within) for path in args.files]
+    if args.count is not None and len(windows) != args.count:
+        raise NoFigure(f"{len(windows)} frames were read, {args.count} were started")
     return linearity_figures(np.array([window["iph"] for window in windows]),
                              np.array([window["step"] for window in windows]),
                              np.array([window["charge"] for window in windows]))
@@ -452,6 +454,8 @@ def main(argv=None):
                         help="relative window of the mirrored current at the fall of rst")
     frames.add_argument("--strobe", action="store_true",
                         help="each record holds frames that end at the sample strobe, v(sample)")
+    frames.add_argument("--count", type=int,
+                        help="frames the bench started, every one of which must be read")
     frames.set_defaults(run=run_frames)
 
     settle = commands.add_parser("settle", help="settling time in microseconds, worst of the records")

@@ -42,6 +42,7 @@ def test_one_corner():
         "hold_slack_ns": pytest.approx(-0.073, abs=1e-9),
         "unconstrained": 2,
         "antenna_violations": 1,
+        "electrical_violations": 2,
     }
 
 
@@ -54,8 +55,8 @@ def test_negative_slack_keeps_its_sign():
     result = figures("drc_two.rpt", "timing_slow_failing.rpt", "timing_fast_failing.rpt")
     assert result["setup_slack_ns"] == pytest.approx(-1.375, abs=1e-9)
     assert result["hold_slack_ns"] == pytest.approx(-0.073, abs=1e-9)
-    # 2 routing, 3 unconstrained (slow), 1 antenna (fast)
-    assert result["violations"] == 6
+    # 2 routing, 3 unconstrained (slow), 1 antenna (fast), 1 + 2 electrical
+    assert result["violations"] == 9
 
 
 # --------------------------------------------------------------------------
@@ -78,7 +79,8 @@ def test_worst_of_both_orders(slow, fast, setup, hold):
 def test_counts_taken_once_per_kind():
     for order in (("timing_slow_failing.rpt", "timing_fast_failing.rpt"),
                   ("timing_fast_failing.rpt", "timing_slow_failing.rpt")):
-        assert figures("drc_clean.rpt", *order)["violations"] == 4
+        # 3 unconstrained and 1 antenna once, 1 + 2 electrical added
+        assert figures("drc_clean.rpt", *order)["violations"] == 7
 
 
 # --------------------------------------------------------------------------
@@ -115,7 +117,7 @@ def test_prints_three_lines():
     assert done.stdout.splitlines() == [
         "setup_slack_ns = -1.3750",
         "hold_slack_ns = 0.1388",
-        "violations = 5",
+        "violations = 6",
     ]
 
 

@@ -438,6 +438,19 @@ def test_strobed_frames_split_one_record_in_either_order(tmp_path, capsys):
         assert float(figures["capacity_e"]) == pytest.approx(200e-9 * 8e-6 / measure.ELECTRON, rel=1e-4)
 
 
+def test_strobed_frames_must_number_the_starts(tmp_path, capsys):
+    frames = [strobed_columns(iph=10e-9), strobed_columns(iph=100e-9), strobed_columns(iph=200e-9)]
+    path = write_frame(tmp_path / "frames.dat", joined(*frames), STROBED_COLUMNS)
+    assert measure.main(["frames", "--within", "0.1", "--strobe", "--count", "3", path]) == 0
+    assert "inl_pct = " in capsys.readouterr().out
+    # a frame lost from the middle of the record
+    path = write_frame(tmp_path / "lost.dat", joined(frames[0], frames[2]), STROBED_COLUMNS)
+    assert_no_figure(measure.main(["frames", "--within", "0.1", "--strobe", "--count", "3", path]),
+                     capsys, "2 frames were read, 3 were started")
+    assert_no_figure(measure.main(["frames", "--within", "0.1", "--strobe", "--count", "2", str(tmp_path / "frames.dat")]),
+                     capsys, "3 frames were read, 2 were started")
+
+
 def test_strobed_frame_count_must_be_one_for_the_frame_command(tmp_path, capsys):
     path = write_frame(tmp_path / "two.dat", joined(strobed_columns(), strobed_columns()), STROBED_COLUMNS)
     assert measure.main(["frame", path, "--within", "0.1", "--strobe"]) == 1

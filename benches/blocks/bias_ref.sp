@@ -27,7 +27,8 @@ Xunit_a   unit_a    ibias_a    vdd_a  vdd_a  sg13_hv_pmos  w=4u   l=4u  ng=1
 Xbuf_a    mid_a     ibias_a    vdd_a  vdd_a  sg13_hv_pmos  w=32u  l=4u  ng=8
 
 * stand-ins for the cascode gates of the core and, through pd_clamp, its mirror gates
-Ccas_a    vcasp_a   vdd_a      1p
+* MP3, MP4 and MP6 are 88 unit fingers, about 1,500 um2 of gate on vcasp.
+Ccas_a    vcasp_a   vdd_a      3.2p
 Cgp_a     gp_rep_a  vdd_a      3p
 Cgn_a     gn_rep_a  0          1p
 
@@ -43,7 +44,7 @@ Emid_c    mid_c     0          vdd_c  0  0.5
 Vunit_c   unit_c    mid_c      0
 Xunit_c   unit_c    ibias_c    vdd_c  vdd_c  sg13_hv_pmos  w=4u   l=4u  ng=1
 Xbuf_c    mid_c     ibias_c    vdd_c  vdd_c  sg13_hv_pmos  w=32u  l=4u  ng=8
-Ccas_c    vcasp_c   vdd_c      1p
+Ccas_c    vcasp_c   vdd_c      3.2p
 Cgp_c     gp_rep_c  vdd_c      3p
 Cgn_c     gn_rep_c  0          1p
 

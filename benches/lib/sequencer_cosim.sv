@@ -8,18 +8,19 @@
 // on the highest bit, so the order below is the order of the node lists.
 module sequencer_cosim (
     input  logic [2:0] controls,
-    output logic [4:0] phases
+    output logic [5:0] phases
 );
 
     sequencer core (
         .clk    (controls[2]),
         .rst_n  (controls[1]),
         .start  (controls[0]),
-        .pd     (phases[4]),
-        .pre    (phases[3]),
-        .rst    (phases[2]),
-        .sel    (phases[1]),
-        .sample (phases[0])
+        .pd     (phases[5]),
+        .pre    (phases[4]),
+        .rst    (phases[3]),
+        .sel    (phases[2]),
+        .sample (phases[1]),
+        .busy   (phases[0])
     );
 
 endmodule

@@ -6,7 +6,7 @@
 * leaves the logic as a 1.2 V edge of 1 ns through 1 kOhm, as a standard cell
 * output would, into the channel's level shifters.
 
-.subckt sequencer_rtl clk rst_n start pd pre rst sel sample vlog=1.2
+.subckt sequencer_rtl clk rst_n start pd pre rst sel sample busy vlog=1.2
 
 .model seq_logic d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 * One threshold at half the supply, because a band between in_low and
@@ -19,10 +19,10 @@
 Ain   [clk rst_n start]  [clk_d rst_n_d start_d]  seq_in
 
 * sequencer
-Aseq  [clk_d rst_n_d start_d]  [pd_d pre_d rst_d sel_d sample_d]  seq_logic
+Aseq  [clk_d rst_n_d start_d]  [pd_d pre_d rst_d sel_d sample_d busy_d]  seq_logic
 
 * outputs to the channel
-Aout  [pd_d pre_d rst_d sel_d sample_d]  [pd_s pre_s rst_s sel_s sample]  seq_out
+Aout  [pd_d pre_d rst_d sel_d sample_d busy_d]  [pd_s pre_s rst_s sel_s sample busy]  seq_out
 Rpd   pd_s   pd   1k
 Rpre  pre_s  pre  1k
 Rrst  rst_s  rst  1k

@@ -21,7 +21,7 @@ module reset_tb;
     logic clk;
     logic rst_n;
     logic start;
-    logic pd, pre, rst, sel, sample;
+    logic pd, pre, rst, sel, sample, busy;
 
     always #(PERIOD / 2) clock_free = ~clock_free;
 
@@ -35,7 +35,8 @@ module reset_tb;
         .pre    (pre),
         .rst    (rst),
         .sel    (sel),
-        .sample (sample)
+        .sample (sample),
+        .busy   (busy)
     );
 
     // --------------------------------------------------------------------------
@@ -48,14 +49,14 @@ module reset_tb;
     bit     complete        = 1'b1;
 
     task automatic look(input string where);
-        logic [4:0] outputs;
+        logic [5:0] outputs;
 
-        outputs       = {pd, pre, rst, sel, sample};
+        outputs       = {pd, pre, rst, sel, sample, busy};
         samples_taken = samples_taken + 1;
-        for (int bit_index = 0; bit_index < 5; bit_index++)
+        for (int bit_index = 0; bit_index < 6; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                 unknown_outputs = unknown_outputs + 1;
-                $display("UNKNOWN %0t ns, %s: pd pre rst sel sample = %b", $time, where, outputs);
+                $display("UNKNOWN %0t ns, %s: pd pre rst sel sample busy = %b", $time, where, outputs);
             end
     endtask
 

@@ -32,7 +32,7 @@ module sequencer_tb;
     logic clk   = 1'b0;
     logic rst_n = 1'b0;
     logic start = 1'b0;
-    logic pd, pre, rst, sel, sample;
+    logic pd, pre, rst, sel, sample, busy;
 
     sequencer dut (
         .clk    (clk),
@@ -42,7 +42,8 @@ module sequencer_tb;
         .pre    (pre),
         .rst    (rst),
         .sel    (sel),
-        .sample (sample)
+        .sample (sample),
+        .busy   (busy)
     );
 
     channel_model #(.CURRENT(CURRENT), .CAPACITANCE(CAPACITANCE)) channel (
@@ -89,6 +90,8 @@ module sequencer_tb;
     time    sel_fall    = 0;
     time    sample_rise = 0;
     time    sample_fall = 0;
+    time    busy_rise   = 0;
+    time    busy_fall   = 0;
     integer frames      = 0;
     integer strobes     = 0;
     integer gated_edges = 0;
@@ -108,6 +111,8 @@ module sequencer_tb;
     always @(posedge sel)    sel_rise = $time;
     always @(negedge sel)    sel_fall = $time;
     always @(negedge sample) sample_fall = $time;
+    always @(posedge busy)   busy_rise   = $time;
+    always @(negedge busy)   busy_fall   = $time;
     always @(posedge sample) begin
         sample_rise = $time;
         strobes     = strobes + 1;
@@ -116,7 +121,7 @@ module sequencer_tb;
     always @(posedge dut.gated_clock) gated_edges = gated_edges + 1;
 
     // registered outputs move only on a rising clock edge, except on reset
-    always @(pd or pre or rst or sel or sample)
+    always @(pd or pre or rst or sel or sample or busy)
         if (rst_n === 1'b1 && $time % PERIOD != PERIOD / 2) begin
             off_grid = off_grid + 1;
             $display("FAIL %0t ns: an output moved between clock edges", $time);
@@ -132,6 +137,11 @@ module sequencer_tb;
                     $display("FAIL %0t ns: illegal outputs pd pre rst sel = %b", $time, {pd, pre, rst, sel});
                 end
             endcase
+
+            if (busy !== ~pd) begin
+                illegal = illegal + 1;
+                $display("FAIL %0t ns: busy = %b with pd = %b", $time, busy, pd);
+            end
 
             strobe_run = sample === 1'b1 ? strobe_run + 1 : 0;
             if (sample !== 1'b0 && ({pd, pre, rst, sel} !== 4'b0000 || strobe_run > 1)) begin
@@ -179,6 +189,7 @@ module sequencer_tb;
         check(rst === 1'b1,    {name, ": rst is not at its sleep value 1"});
         check(sel === 1'b0,    {name, ": sel is not at its sleep value 0"});
         check(sample === 1'b0, {name, ": sample is not at its sleep value 0"});
+        check(busy === 1'b0,   {name, ": busy is not at its sleep value 0"});
     endtask
 
     // Sleep must hold for the given cycles with the gated clock stopped.
@@ -230,6 +241,8 @@ module sequencer_tb;
                   $sformatf("%s: pd fell %0d ns after start, expected %0d ns", name, pd_fall - raised, START_TO_PD));
             check(pre_rise == pd_fall, {name, ": pre did not rise with the fall of pd"});
             check(sel_rise == pd_fall, {name, ": sel did not rise with the fall of pd"});
+            check(busy_rise == pd_fall, {name, ": busy did not rise with the fall of pd"});
+            check(busy_fall == pd_rise, {name, ": busy did not fall with the rise of pd"});
             check(pre_fall - pd_fall == WAKE_CYCLES * PERIOD,
                   $sformatf("%s: wake lasted %0d cycles, expected %0d", name, (pre_fall - pd_fall) / PERIOD, WAKE_CYCLES));
             check(rst_fall - pre_fall == RESET_CYCLES * PERIOD,

@@ -23,7 +23,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ------------------------------------------------------------------------------
 
 set inputs  [get_ports {rst_n start}]
-set outputs [get_ports {pd pre rst sel sample}]
+set outputs [get_ports {pd pre rst sel sample busy}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n start}]
 

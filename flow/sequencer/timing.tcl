@@ -46,12 +46,20 @@ foreach finding [sta::check_timing_cmd 1 1 1 1 1 1 1] {
 
 set antennas [check_antennas -report_file $reports/antenna_$corner.log]
 
+# Slew, capacitance and fanout violators, one line each
+report_check_types -max_slew -max_capacitance -max_fanout -violators \
+    > $reports/electrical_$corner.rpt
+set handle [open $reports/electrical_$corner.rpt]
+set electrical [llength [lsearch -all [split [read $handle] "\n"] "*VIOLATED*"]]
+close $handle
+
 set out [open $reports/timing_$corner.rpt w]
 puts $out [format "%-20s %s"   corner             $corner]
 puts $out [format "%-20s %.4f" setup_slack_ns     $setup]
 puts $out [format "%-20s %.4f" hold_slack_ns      $hold]
 puts $out [format "%-20s %d"   unconstrained      $unconstrained]
 puts $out [format "%-20s %d"   antenna_violations $antennas]
+puts $out [format "%-20s %d"   electrical_violations $electrical]
 close $out
 
 # ------------------------------------------------------------------------------
@@ -62,5 +70,3 @@ report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -di
     > $reports/paths_max_$corner.rpt
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3 \
     > $reports/paths_min_$corner.rpt
-report_check_types -max_slew -max_capacitance -max_fanout -violators \
-    > $reports/electrical_$corner.rpt

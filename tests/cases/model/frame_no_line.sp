@@ -1,0 +1,3 @@
+reduced frame testbench without a column line
+Idet  dm   0   250n
+.end

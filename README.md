@@ -11,10 +11,15 @@ Every block is a hand-written SPICE subcircuit of the kit's 3.3 V devices,
 except the input devices of the level shifters. The core (unit cell,
 switches and Cint) is drawn by a gdstk script, with the pair and the mirror
 in common centroid, and every channel bench simulates its extracted
-netlist.
+netlist. A SystemVerilog sequencer runs the frame from a 10 MHz clock, and
+its RTL drives the channel through ngspice's d_cosim in the frame and
+linearity benches. A Python model, whose parameters come from block runs at
+each corner, is checked against the whole-channel frame and carries the
+long records. doc/datasheet.rst is the datasheet.
 
 ```
                      vdd (3.0 to 3.6 V)
+  clk rst_n start ── sequencer (RTL) ── pd pre rst sel, sample, busy
   pd pre rst sel ─── level_shift x4 ─── pd_h/pd_hb, pre_h/pre_hb, rst_h, sel_h
   (1.2 V logic)
                      bias_ref ─── ibias_p, vcasp, gn_rep, gp_rep
@@ -34,10 +39,13 @@ netlist.
 | col_buffer | cells/col_buffer.spice | vdd vss cap out ibias_p pd_h |
 | level_shift | cells/level_shift.spice | vdd vdd_logic vss in out outb |
 | channel (top) | cells/channel.spice | vdd vdd_logic vss det out pd pre rst sel cap_b |
+| sequencer | rtl/sequencer.sv, rtl/clock_gate.sv | clk rst_n start pd pre rst sel sample busy |
 
-A frame runs sleep, wake (25 us, replica preset, det held), reset (150 us),
-integrate (8 us) and sample (2 us). The benches drive it from 1.2 V sources
-through 1 kOhm until the sequencer exists.
+A frame runs sleep, wake (250 cycles, replica preset, det held), reset
+(1500 cycles), integrate (80 cycles) and sample (20 cycles, strobe in the
+last) of the 10 MHz clock. The frame and linearity benches take their
+controls from the sequencer's RTL, the other channel benches from a fixed
+bench sequence of the same phase lengths (benches/lib/frame_ctrl.sp).
 
 ## Results
 
@@ -101,8 +109,12 @@ The project needs these tools on the machine:
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit, found through
   `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 - KLayout, Magic and netgen, which signoff runs for DRC, LVS and extraction.
-- Python 3 with the packages of requirements.txt (gdstk among them), which
-  `make` installs.
+- Icarus Verilog 13 (iverilog, vvp) for the sequencer's testbench, and
+  ngspice's Icarus bridge (ivlng.so) for d_cosim.
+- Yosys with read_slang, OpenROAD and the OpenROAD flow scripts, found
+  through `FLOW_HOME` (platform ihp-sg13g2), for the sequencer's flow.
+- Python 3 with the packages of requirements.txt (gdstk and PyYAML among
+  them), which `make` installs.
 
 ## Use
 
@@ -120,7 +132,13 @@ Other targets: `make layout` draws the core into build/gds/cmi_core.gds,
 BENCH=wake CORNER=slow` runs one bench at one corner, `make gmid` redraws
 doc/gmid.png from a fresh gm/ID sweep, and
 `make crossings` runs each block's bench and the frame at the crossings of
-the specification's ranges (recorded in doc/crossings.rst).
+the specification's ranges (recorded in doc/crossings.rst). `make logic`
+runs the sequencer's testbench and reset test, and `make flow` takes the
+sequencer through the OpenROAD flow. `make datasheet` runs the datasheet's
+transistor-level cases at three corners (about 20 min) and `make
+datasheet-plots` draws their curves. `make model-records CORNER=slow` runs
+the model bench at one corner and writes the model's long records
+(linearity at 216 currents, noise per term, temperature, low shunt).
 
 CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
 `make test` and ends with signoff's verdict. `.ci/run` on a fresh clone with
