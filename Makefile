@@ -77,10 +77,15 @@ datasheet: setup layout
 datasheet-plots: setup
 	$(PYTHON) scripts/plot_datasheet.py build/datasheet --out doc --name "make datasheet"
 
-# long records from the model at one corner: make model-records CORNER=slow
+# Long records from the model at one corner: make model-records CORNER=slow.
+# The tables in doc/records/ are committed, so this target rewrites them, and
+# the typical corner's plots as well.
 model-records: setup layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model-records/$(CORNER)
 	$(PYTHON) scripts/model_records.py all --params build/model-records/$(CORNER)/spec/model/$(CORNER)/model_parameters.json --out build/model-records/$(CORNER)
+	mkdir -p doc/records/$(CORNER)
+	cp build/model-records/$(CORNER)/model_*.csv doc/records/$(CORNER)/
+	if [ "$(CORNER)" = typical ]; then cp build/model-records/typical/model_noise.png build/model-records/typical/model_linearity.png doc/; fi
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -89,6 +89,18 @@ def noise(params, params_path, out):
     condition = f"noise at {params.noise.current_a * 1e9:g} nA and {params.noise.temp_c:g} C"
     write_csv(out / "model_noise.csv", source_line(condition, params_path, params),
               ("term", "electrons_rms", "kept"), rows)
+
+    names = [name for name, _, _ in terms] + ["two-sample total"]
+    values = [value for _, value, _ in terms] + [kept]
+    colours = ["black" if keep else "lightgrey" for _, _, keep in terms] + ["tab:blue"]
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.bar(names, values, color=colours)
+    axis.axhline(1000, color="black", linestyle="--", linewidth=0.8, label="stretch limit")
+    axis.set_ylabel("electrons rms")
+    axis.set_title(f"Model noise terms, {condition}, {params.corner} parameters (grey: cancelled)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, axis="y")
+    save_figure(figure, out / "model_noise.png")
     return [(f"noise_{name}_e", value) for name, value, _ in terms] + [("read_noise_two_sample_e", kept)]
 
 
