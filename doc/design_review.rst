@@ -252,9 +252,13 @@ is named, extracted where the core is part of the run.
      - The read-noise estimate used the buffer's noise from 1 Hz and full
        kTC, unlike the two-sample readout.
      - minor
-     - Open. The two-sample weighting belongs to the model, which is not
-       built yet. The stretch row still prints the old estimate.
-     - model's noise record (pending)
+     - The model weights each term as the two-sample readout does and
+       says which it keeps: the mirror's noise over T_int and the
+       follower's noise weighted by 4 sin^2(pi f T), with kTC cancelled,
+       1,380 to 1,621 electrons at 5 nA and 85 C. The stretch row still
+       prints the noise bench's estimate, which adds kTC, and both miss the
+       1,000 electron goal (datasheet, section 8).
+     - model's noise record (make model-records), model bench
    * - D7
      - vcasp left MP1 and MP3 short of saturation at fast_low and fast_wcs.
      - minor

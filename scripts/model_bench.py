@@ -45,8 +45,8 @@ SWEEP_POINTS = 3
 
 # The closed-loop sweeps fail to converge at single points under the tight
 # tolerances and fall back to a transient operating point that can land on
-# the zero-current state, so they run at the frame bench's reltol. The
-# gn-held runs have one operating point and keep the tight ones.
+# the zero-current state, so they run at reltol 1e-5 rather than 1e-6. The
+# gn-held runs have one operating point and keep the tight tolerances.
 SWEEP_OPTIONS = "reltol=1e-5 abstol=1e-14 itl1=1000"
 HELD_OPTIONS = "reltol=1e-6 abstol=1e-14 vntol=1e-9 itl1=1000"
 

@@ -1,0 +1,875 @@
+CMI column readout channel, IHP SG13G2
+======================================
+
+1. Design
+---------
+
+The channel reads one column of a snapshot mid-wave infrared imager. A
+photovoltaic detector, held within a few millivolts of zero bias, is read by
+current mirroring integration (CMI): an NMOS pair and a high-swing cascode
+PMOS mirror close a current feedback loop whose gain A = 28/30 sits below
+one. The loop settles with the detector node about UT ln(1/A) below zero
+(-0.7 to -1.4 mV) and copies the detector current onto a 1.5 pF cap_cmim
+integration capacitor. A PMOS source follower drives the 2 pF column line.
+Between frames the channel is powered down, and on wake a replica of the
+loop presets the mirror gates, so the loop starts near its 5 nA operating
+point instead of from the rails.
+
+Every analog block is a hand-written SPICE subcircuit of the kit's 3.3 V
+devices, except the input devices of the level shifters, which are 1.2 V
+devices. The unit cell, its switches and Cint are drawn by a gdstk script,
+with the pair and the mirror in common centroid, and every channel bench
+simulates the extracted core (capacitance only). A synthesisable
+SystemVerilog sequencer runs the frame from a 10 MHz clock, and its RTL
+drives the channel in the frame and linearity benches.
+
+2. Block diagram
+----------------
+
+The blocks and their connections are shown below. Every control leaves the
+1.2 V sequencer through a level shifter, which gives the 3.3 V level and its
+complement.
+
+.. code-block:: text
+
+                      vdd (3.0 to 3.6 V)
+   clk rst_n start ── sequencer (1.2 V, RTL) ── pd pre rst sel, sample strobe
+   pd pre rst sel  ─── level_shift x4 ─── pd_h/pd_hb, pre_h/pre_hb, rst_h, sel_h
+                      bias_ref ─── ibias_p, vcasp, gn_rep, gp_rep
+                      (weak-inversion beta multiplier, start-up, loop replica)
+
+   det ──┬── cmi_core: MN1 ─ MP1/MP3 ═ MP2/MP4 ─ MN2,  MP5/MP6 ─ sel ─┬─ cap ── col_buffer ── out (2 pF)
+         │                                              Cint 1.5 pF ═ rst
+         │                                                   cap_b ── vss
+      pd_clamp (det, gn, gp to the rails in sleep; det held and gn, gp at the replica in pre)
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Block
+     - Source
+     - Function
+   * - cmi_core
+     - cells/cmi_core.spice, drawn by scripts/layout_core.py
+     - NMOS pair MN1 and MN2 (40 um by 10 um), cascode mirror MP1 to MP6 of
+       one 1.7 um by 10 um PMOS finger (A = 28/30, output copy N = 1),
+       select and reset switches, Cint (cap_cmim, 31.56 um square)
+   * - pd_clamp
+     - cells/pd_clamp.spice
+     - sleep clamps of det, gn and gp, det held through wake, replica
+       preset switches of gn and gp
+   * - bias_ref
+     - cells/bias_ref.spice
+     - beta multiplier on rppd (1 uA units) with start-up kick, vcasp from
+       two stacked PMOS diodes, loop replica at 0.5 and 0.25 uA
+   * - col_buffer
+     - cells/col_buffer.spice
+     - PMOS source follower with its bulk at its source, eight 1 uA bias
+       units, output parked at vss in power-down
+   * - level_shift
+     - cells/level_shift.spice
+     - 1.2 V to 3.3 V, cascoded LV input pair, cross-coupled HV load, true
+       and complement outputs
+   * - sequencer
+     - rtl/sequencer.sv, rtl/clock_gate.sv
+     - frame phases counted in clock cycles, registered outputs, clock
+       gated in sleep, start and reset release synchronised
+
+3. Ports
+--------
+
+The channel's top level (cells/channel.spice) has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vdd_logic
+     - supply
+     - 1.08 to 1.32 V, level shifter inputs
+   * - vss
+     - supply
+     - ground
+   * - det
+     - input
+     - detector node, held near zero bias
+   * - out
+     - output
+     - column line, drives 2 pF
+   * - pd, pre, rst, sel
+     - input
+     - 1.2 V controls from the sequencer
+   * - cap_b
+     - inout
+     - lower plate of Cint, returned to vss by the bench through its charge
+       probe
+
+The sequencer has the ports below. Every output comes from a register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active, released through a two-flop
+       synchroniser
+   * - start
+     - input
+     - frame request, asynchronous, two-flop synchroniser on the free clock
+   * - pd, pre, rst, sel
+     - output
+     - channel controls, levels of section 5
+   * - sample
+     - output
+     - one-cycle strobe in the last cycle of the sample phase, where the
+       held output is read
+   * - busy
+     - output
+     - high from the fall of pd to its rise, while a frame runs
+
+4. Operating conditions
+-----------------------
+
+The channel is specified over the conditions below. The three corners that
+signoff runs are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs
+resistors and capacitors) and fast (ff, 3.6 V, 85 C, bcs resistors and
+capacitors), with vdd_logic at 1.2, 1.08 and 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdd
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - vdd_logic
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Detector current
+     - 5 nA
+     -
+     - 220 nA
+   * - Detector shunt
+     - 20 MOhm
+     -
+     -
+   * - Detector capacitance
+     -
+     - 100 fF
+     -
+   * - Column line
+     -
+     - 2 pF
+     -
+   * - Clock
+     -
+     - 10 MHz
+     -
+
+5. Frame timing
+---------------
+
+A frame runs the phases below, counted by the sequencer in cycles of the
+10 MHz clock. pd falls two clock cycles after the first rising clock edge
+that samples start high. Integration starts at the fall of rst and ends at
+the fall of sel, exactly 80 cycles later, and both edges pass through
+identical level shifters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 7 7 7 18 40
+
+   * - Phase
+     - pd
+     - pre
+     - rst
+     - sel
+     - Length
+     - Purpose
+   * - sleep
+     - 1
+     - 0
+     - 1
+     - 0
+     - until start
+     - reference, buffer and loop off, det, gn and gp at the rails
+   * - wake
+     - 0
+     - 1
+     - 1
+     - 1
+     - 250 cycles (25 us)
+     - reference and vcasp settle, gn and gp held at the replica, det
+       held
+   * - reset
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1500 cycles (150 us)
+     - det and the preset released together, the loop settles, Cint
+       shorted
+   * - integrate
+     - 0
+     - 0
+     - 0
+     - 1
+     - 80 cycles (8 us)
+     - the mirrored current charges Cint
+   * - sample
+     - 0
+     - 0
+     - 0
+     - 0
+     - 20 cycles (2 us)
+     - Cint holds, the buffer settles, sample strobe in the last cycle
+
+The sequencer's response to abnormal inputs is defined as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Input
+     - Result
+   * - start rises during a frame
+     - ignored, not queued
+   * - start held high
+     - exactly one frame, and another needs start low and then high again
+   * - start rises in the first cycle of sleep
+     - the next frame starts, one cycle of sleep between the two
+   * - rst_n asserted in any phase
+     - every output goes to its sleep level at once, and the sequencer
+       sleeps after the release until a new start edge
+   * - start high while rst_n is released
+     - no frame, because the synchroniser resets high, so start must be
+       seen low for a rising edge to count
+
+The shortest start period that loses no frame is 1,851 cycles, one frame of
+1,850 cycles and one cycle of sleep. busy is high from the fall of pd to its
+rise, and a start edge that arrives while busy is low is taken.
+
+6. Results
+----------
+
+Every row of the specification, the design's own wake rows and the core's
+row are listed below with the worst figure over the corners and, where the
+row asks, the 15 fixed-seed mismatch samples of each corner. The figures
+come from one sign-off run, ``make test`` in a fresh clone of commit
+a643336 on 2026-12-22 (``signoff run signoff/core.toml``, then ``signoff
+run signoff/channel.toml``). Each channel bench simulates the extracted core
+(capacitance only) with the other blocks as schematics. "RTL controls" marks
+the benches driven by the sequencer's RTL through d_cosim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 15 20
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Range over runs
+     - Source
+   * - charge_capacity
+     - at least 1.0e7 e-
+     - 1.054e7 e-
+     - typical
+     - 1.054e7 to 1.058e7
+     - extracted core
+   * - integral_nonlinearity
+     - at most 0.5 % FS
+     - 0.064 % FS
+     - fast
+     - 0.008 to 0.064
+     - extracted core, RTL controls
+   * - detector_bias_high
+     - -5 to 5 mV
+     - -1.80 mV
+     - typical, sample 15
+     - -1.80 to +0.42
+     - extracted core
+   * - detector_bias_low
+     - -5 to 5 mV
+     - -2.01 mV
+     - typical, sample 15
+     - -2.01 to -0.19
+     - extracted core
+   * - injection_efficiency
+     - at least 97 %
+     - 99.09 %
+     - typical, sample 15
+     - 99.09 to 100.09
+     - extracted core
+   * - no_latch
+     - at most 0
+     - 0
+     - every sample
+     - 0
+     - extracted core
+   * - loop_gain
+     - at most 0.99
+     - 0.956
+     - fast, sample 8
+     - 0.928 to 0.956
+     - extracted core
+   * - reference_startup
+     - at most 20 us
+     - 1.95 us
+     - slow
+     - 1.80 to 1.95
+     - extracted core
+   * - loop_startup
+     - -5 to 5 mV
+     - -1.24 mV
+     - typical
+     - -1.24 to -0.43
+     - extracted core
+   * - wake_time
+     - at most 50 us
+     - 36.9 us
+     - fast
+     - 33.7 to 36.9
+     - extracted core
+   * - powerdown_current
+     - at most 100 nA
+     - 5.33 nA
+     - fast (only corner)
+     - 
+     - extracted core
+   * - active_power
+     - at most 100 uW
+     - 38.7 uW
+     - typical (only corner)
+     - 
+     - extracted core
+   * - function_typical
+     - 4.8 to 5.87 MOhm
+     - 5.096 MOhm
+     - typical (only corner)
+     - 
+     - extracted core, RTL controls
+   * - function_corners
+     - 4.27 to 6.4 MOhm
+     - 4.650 MOhm
+     - slow
+     - 4.650 to 5.688
+     - extracted core, RTL controls
+   * - model_agreement
+     - at most 2 %
+     - 0.19 %
+     - slow
+     - 0.019 to 0.19
+     - model against the extracted core
+   * - read_noise (stretch)
+     - at most 1,000 e- rms
+     - 1,230 e- rms, missed
+     - slow at 85 C
+     - 1,077 to 1,230
+     - estimate from .noise, extracted core
+   * - sequencer_failures
+     - at most 0
+     - 0
+     - no corner
+     - 
+     - RTL, Icarus
+   * - sequencer_checks
+     - at least 50
+     - 491
+     - no corner
+     - 
+     - RTL, Icarus
+   * - sequencer_reset
+     - at most 0
+     - 0
+     - no corner
+     - 
+     - RTL, Icarus
+   * - flow_setup_slack
+     - at least 0 ns
+     - 8.93 ns
+     - slow
+     - 
+     - routed sequencer, OpenROAD
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.27 ns
+     - fast
+     - 
+     - routed sequencer, OpenROAD
+   * - flow_violations
+     - at most 0
+     - 0
+     - both corners
+     - 
+     - routed sequencer, OpenROAD
+   * - wake_det_high (own row)
+     - -50 to 50 mV
+     - +36.4 mV
+     - fast, in the dark
+     - +24.1 to +36.4
+     - extracted core
+   * - wake_det_low (own row)
+     - -50 to 50 mV
+     - -124.8 mV, missed
+     - fast, 220 nA
+     - -124.8 to -102.5
+     - extracted core
+   * - core_loop_gain (core)
+     - at most 0.99
+     - 0.950
+     - typical, sample 12
+     - 0.929 to 0.950
+     - extracted core alone
+
+The core passes DRC and LVS, and its verdict is SIGNOFF PASS. The channel's
+verdict is SIGNOFF OPEN, because wake_det_low is missed (section 11). All
+six planted faults were caught: the follower's bulk tied to vdd and a
+retyped MIM side (function_typical), the preset never released (wake_time),
+an off-by-one in the integrate count (sequencer_failures), and in the core's
+own configuration a finger moved to MP2 and a copied mirror ratio (LVS).
+
+The spread of the loop gain A over the 15 mismatch samples of each corner
+is given below (loop bench, same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Lowest A
+     - Highest A
+     - Mean and standard deviation
+   * - typical
+     - 0.930
+     - 0.947
+     - 0.937, 0.005
+   * - slow
+     - 0.928
+     - 0.945
+     - 0.934, 0.005
+   * - fast
+     - 0.942
+     - 0.956
+     - 0.948, 0.004
+
+The power bench reads the supply current in two sleeps, one before a frame
+and one after it. At the fast corner (85 C) it is 5.33 nA before the frame
+and 5.27 nA after it, and at typical 0.074 and 0.047 nA.
+
+7. Characteristics
+------------------
+
+The figures of this section come from the datasheet's transistor-level
+cases (benches/datasheet/), run by ``make datasheet`` on 2026-12-22 at the
+typical, slow and fast corners on the extracted core, with no mismatch
+samples. They are not rows of the specification and gate nothing.
+
+7.1 Full-well charge
+~~~~~~~~~~~~~~~~~~~~
+
+Frames from sleep at 5 and 100 nA and at 220 to 500 nA give the end-point
+INL from 5 nA up to each current. The full-well charge is the charge in
+Cint over the integration window at the highest current whose INL is within
+0.5 %, as listed below. The grid steps by 50 nA above 300 nA, so the full
+well is known to that resolution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Highest current
+     - INL up to it
+     - Full-well charge
+   * - typical
+     - 400 nA
+     - 0.055 %
+     - 1.92e7 e-
+   * - slow
+     - 400 nA
+     - 0.058 %
+     - 1.92e7 e-
+   * - fast
+     - 450 nA
+     - 0.13 %
+     - 2.16e7 e-
+
+At the next current the INL is 0.61 % (typical, 450 nA), 5.7 % (slow,
+450 nA) and 4.5 % (fast, 500 nA), as the output copy and the follower run
+out of headroom.
+
+7.2 Loop settling against current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the loop settled in reset, the photocurrent steps from half its value
+to its value, and the mirrored current is read until it stays within 1 % of
+its final value. Below 5 nA the loop's time constants exceed the 150 us
+reset (design review, D8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Final current
+     - typical
+     - slow
+     - fast
+   * - 5 nA
+     - 162.5 us
+     - 125.4 us
+     - 215.5 us
+   * - 50 nA
+     - 12.2 us
+     - 10.1 us
+     - 15.1 us
+   * - 200 nA
+     - 3.60 us
+     - 3.06 us
+     - 4.56 us
+
+7.3 Time from wake to integration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A frame from sleep into 20 MOhm, with a reset held long enough, gives the
+time from the fall of pd until the mirrored current stays within 1 % of the
+photocurrent. The sequencer releases rst 175 us after the fall of pd, so at
+5 nA and the fast corner the loop is settled only 10 us before integration
+starts (design review, D9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Photocurrent
+     - typical
+     - slow
+     - fast
+   * - 5 nA
+     - 77.0 us
+     - 126.3 us
+     - 165.2 us
+   * - 100 nA
+     - 35.1 us
+     - 33.7 us
+     - 36.9 us
+
+7.4 Low-shunt detector
+~~~~~~~~~~~~~~~~~~~~~~
+
+With a 250 kOhm shunt the designed bias of about -1.3 mV drives several
+nanoamperes through the shunt, so the injection efficiency falls at low
+current (design review, R13). The table below gives the efficiency at the
+end of the 150 us reset of a frame from sleep, and the settled value from a
+channel held in reset, on transistors, with the model's settled value
+beside it (section 8). At 10 nA the loop does not settle within the reset
+at any corner. At 100 nA it does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 10 nA, end of reset
+     - 10 nA, settled
+     - 10 nA, model
+     - 100 nA, end of reset
+     - 100 nA, model
+     - det at 100 nA
+   * - typical
+     - 48.3 %
+     - 51.1 %
+     - 51.1 %
+     - 94.7 %
+     - 51.1 %0
+     - -1.33 mV
+   * - slow
+     - 38.8 %
+     - 53.9 %
+     - 53.9 %
+     - 95.0 %
+     - 53.9 %0
+     - -1.24 mV
+   * - fast
+     - 65.2 %
+     - 67.9 %
+     - 68.4 %
+     - 95.1 %
+     - 68.4 %0
+     - -1.22 mV
+
+7.5 Detector bias against current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sweep of the photocurrent from 5 to 200 nA with no mismatch gives the
+detector bias below. The bias rows of section 6 add the mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - 5 nA
+     - 100 nA
+     - 200 nA
+   * - typical
+     - -1.22 mV
+     - -1.33 mV
+     - -1.41 mV
+   * - slow
+     - -1.15 mV
+     - -1.24 mV
+     - -1.34 mV
+   * - fast
+     - -0.68 mV
+     - -1.23 mV
+     - -1.31 mV
+
+8. Model
+--------
+
+scripts/model.py computes the channel's transfer from parameters that the
+model bench (scripts/model_bench.py) measures in block runs at the same
+corner: the output copy's ratio N against current and cap level, the
+integration time T_int from the control edges to the opening of the
+switches, the charge both switches leave on cap, Cint and the rest of the
+cap node, the follower's DC curve, and the loop's bias, gain and input
+resistance. The transimpedance is
+
+   Z = N T_int g_buf / (C_int + C_par) + g_buf Q_sw / ((C_int + C_par) I)
+
+with N and g_buf taken over the ramp and Q_sw the switch charge. The bench
+then runs its own whole-channel frame at 100 nA under the sequencer and
+compares the two. The table below gives the parameters and the agreement
+from the model bench of the sign-off run named in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter or figure
+     - typical
+     - slow
+     - fast
+   * - output copy ratio N at 100 nA
+     - 1.0036
+     - 1.0007
+     - 1.0139
+   * - T_int
+     - 7.9988 us
+     - 7.9987 us
+     - 7.9992 us
+   * - switch charge Q_sw
+     - -3.23 fC
+     - -2.78 fC
+     - -3.73 fC
+   * - follower gain g_buf
+     - 0.9989
+     - 0.9990
+     - 0.9987
+   * - C_int
+     - 1.503 pF
+     - 1.652 pF
+     - 1.353 pF
+   * - C_par
+     - 64.5 fF
+     - 65.4 fF
+     - 63.8 fF
+   * - loop gain A at 10 nA
+     - 0.938
+     - 0.934
+     - 0.948
+   * - input resistance at 10 nA
+     - 4.0 kOhm
+     - 2.2 kOhm
+     - 35.7 kOhm
+   * - detector bias at 10 nA
+     - -1.24 mV
+     - -1.16 mV
+     - -0.91 mV
+   * - injection efficiency, 10 nA, 20 MOhm
+     - 99.38 %
+     - 99.42 %
+     - 99.54 %
+   * - INL, 5 to 220 nA
+     - 0.021 %
+     - 0.005 %
+     - 0.067 %
+   * - Z, model
+     - 5.0966 MOhm
+     - 4.6407 MOhm
+     - 5.6892 MOhm
+   * - Z, frame on transistors
+     - 5.0956 MOhm
+     - 4.6498 MOhm
+     - 5.6879 MOhm
+   * - model error
+     - +0.02 %
+     - -0.19 %
+     - +0.02 %
+
+The noise budget at 5 nA and 85 C is an estimate from .noise, because
+ngspice has no periodic noise analysis. The output is read as rst falls and
+again at the sample strobe, and each term is weighted as that two-sample
+difference weights it. The reset noise of Cint is frozen when rst opens, so
+both samples carry it and the difference cancels it. The mirror's current
+noise is integrated over T_int, and the follower's noise on the column line
+is weighted by 4 sin^2(pi f T) with T the spacing of the two samples. The
+terms below come from ``make model-records`` on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term at 5 nA and 85 C
+     - typical
+     - slow
+     - fast
+     - Kept
+   * - mirror, integrated over T_int
+     - 670 e-
+     - 660 e-
+     - 682 e-
+     - yes
+   * - follower, two-sample weighted
+     - 1,339 e-
+     - 1,481 e-
+     - 1,199 e-
+     - yes
+   * - kTC of the cap node
+     - 549 e-
+     - 575 e-
+     - 523 e-
+     - no, cancelled
+   * - two-sample total
+     - 1,497 e-
+     - 1,621 e-
+     - 1,380 e-
+     -
+
+The corner names the process, supply, resistor and capacitor corner of the
+parameters, and every term is evaluated at 85 C.
+
+The read_noise row of section 6 comes from the noise bench, which adds the
+full kTC term and the follower's noise integrated from 1 Hz, so it does not
+describe the two-sample readout. Both estimates exceed the stretch limit of
+1,000 electrons, and the follower's noise is the largest term of both.
+
+The model's long records are written by ``make model-records`` from the
+parameters of one corner: the output step and its deviation from the
+end-point line at 216 currents from 5 to 220 nA, the noise terms, the
+detector bias and the injection efficiency from -20 to 85 C, and the
+low-shunt detector. The temperature record scales the bias and the input
+resistance with absolute temperature from one corner's parameters, which
+is wrong at the hot end and low current (-1.46 mV at 5 nA and 85 C from the
+typical corner's parameters, against -0.68 mV on transistors at the fast
+corner), so it shows trends only.
+
+9. Curves
+---------
+
+The curves below come from the runs named in their titles.
+
+.. figure:: frame.png
+
+   One frame at 100 nA under the sequencer's RTL, typical corner, extracted
+   core (frame bench, 2026-12-22).
+
+.. figure:: datasheet_full_well.png
+
+   Output step and end-point INL against photocurrent at the three corners,
+   extracted core (make datasheet).
+
+.. figure:: datasheet_bias.png
+
+   Detector bias against photocurrent at the three corners, extracted core
+   (make datasheet).
+
+.. figure:: datasheet_wake.png
+
+   Wake at 100 nA, typical corner, extracted core (make datasheet). det
+   leaves -50 mV at the release of the preset, the missed wake_det_low row.
+
+.. figure:: model_linearity.png
+
+   Deviation of the output from the end-point line at 216 currents from 5
+   to 220 nA, model from the typical corner's parameters (make
+   model-records).
+
+.. figure:: model_noise.png
+
+   Noise terms of the two-sample readout at 5 nA and 85 C, model from the
+   typical corner's parameters (make model-records).
+
+.. figure:: layout_core.png
+
+   The drawn core: MN1 and MN2 interdigitated with dummies, MP1 to MP6 in
+   common-centroid rows of one unit finger, Cint beside them (make
+   layout-plot).
+
+10. Layout
+----------
+
+The core (unit cell, select and reset switches, Cint) is drawn by
+scripts/layout_core.py and measures 155.7 um by 140.5 um. It passes DRC and
+LVS in its own sign-off configuration, and its extracted netlist
+(capacitance only) replaces its schematic in every channel bench. The
+floorplan, the finger patterns and the extracted figures are described in
+doc/layout.rst. The sequencer is synthesised and routed by the stock
+OpenROAD flow (``make flow``). Synthesis gives 156 cells (2,351 um2), and
+after the clock tree, timing repair and routing the cells cover 3,391 um2,
+62 % of the core.
+
+11. Open items
+--------------
+
+The items below stay open, each listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - wake_det_low
+     - missed. At the release of the preset MN1's gate sits at the
+       replica's 5 nA point, so det falls by n UT ln(I / 5 nA) before the
+       loop follows, -124.8 mV at 220 nA and the fast corner against the
+       -50 mV limit of the design's own row. Three attempts are recorded in
+       the design notes, section 5.
+   * - cascode_saturation (D7)
+     - at ff and 85 C no single vcasp saturates both MP3 at 5 nA and MP1 at
+       220 nA, and the shortfall is split (-30 and -23 mV at fast). The
+       mirror ratio moves by less than 0.3 % at 220 nA.
+   * - read_noise (stretch)
+     - missed, gates nothing (section 8).
+   * - startup_held_preset
+     - a listed miss of the start-up bench's own cases: with pre held
+       through the frame at 5 nA it still prints loop_vdet_mv, because the
+       held replica carries 4.75 nA and the clamp pins det at 0 V.

@@ -49,19 +49,18 @@ bench sequence of the same phase lengths (benches/lib/frame_ctrl.sp).
 
 ## Results
 
-Every figure below comes from one run of `make test` on 2026-12-22, the
-fresh-clone CI run (`signoff run signoff/core.toml`, then `signoff run
+The table follows the datasheet (doc/datasheet.rst, section 6). Every figure
+comes from one run of `make test` on 2026-12-22, the fresh-clone CI run of
+commit a643336 (`signoff run signoff/core.toml`, then `signoff run
 signoff/channel.toml`). Every channel bench simulates the extracted core
 (capacitance only) with the other blocks as schematics, so the source is
-given as "extracted core". Corners are typical (tt, 3.3 V, 27 C), slow (ss,
-3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Rows
-with samples ran 15 fixed-seed mismatch samples at each corner, and the
-worst sample is given.
+given as "extracted core". The frame and linearity benches take their
+controls from the sequencer's RTL. Corners are typical (tt, 3.3 V, 27 C),
+slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs
+passives). Rows with samples ran 15 fixed-seed mismatch samples at each
+corner, and the worst sample is given.
 
-The table lists every row of the specification, the design's own wake rows
-and the core's row, with the worst figure over the corners (and samples).
-
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where | Status, source |
 |---|---|---|---|---|
 | charge_capacity | at least 1.0e7 e- | 1.054e7 e- | typical | met, extracted core |
 | integral_nonlinearity | at most 0.5 % FS | 0.064 % FS | fast | met, extracted core |
@@ -70,34 +69,38 @@ and the core's row, with the worst figure over the corners (and samples).
 | injection_efficiency | at least 97 % | 99.09 % | typical, sample 15 | met, extracted core |
 | no_latch | at most 0 | 0 in every sample | all corners | met, extracted core |
 | loop_gain | at most 0.99 | 0.956 | fast, sample 8 | met, extracted core |
-| core_loop_gain | at most 0.99 | 0.950 | typical, sample 12 (the row's only corner) | met, extracted |
+| core_loop_gain | at most 0.99 | 0.950 | typical, sample 12 (the row's only corner) | met, extracted core alone |
 | reference_startup | at most 20 us | 1.95 us | slow | met, extracted core |
 | loop_startup | -5 to 5 mV | -1.24 mV | typical | met, extracted core |
 | wake_time | at most 50 us | 36.9 us | fast | met, extracted core |
 | powerdown_current | at most 100 nA | 5.33 nA | fast (the only corner of the row) | met, extracted core |
 | active_power | at most 100 uW | 38.7 uW | typical (the only corner of the row) | met, extracted core |
-| function_typical | 4.8 to 5.87 MOhm | 5.10 MOhm | typical | met, extracted core |
-| function_corners | 4.27 to 6.4 MOhm | 4.64 MOhm (5.69 at fast) | slow | met, extracted core |
+| function_typical | 4.8 to 5.87 MOhm | 5.096 MOhm | typical | met, extracted core |
+| function_corners | 4.27 to 6.4 MOhm | 4.650 MOhm (5.688 at fast) | slow | met, extracted core |
+| model_agreement | at most 2 % | 0.19 % | slow | met, model against extracted core |
+| read_noise (stretch) | at most 1,000 e- rms | 1,230 e- rms (1,077 at typical) | slow at 85 C | missed, estimate |
+| sequencer_failures | at most 0 | 0 | no corner | met, RTL in Icarus |
+| sequencer_checks | at least 50 | 491 | no corner | met, RTL in Icarus |
+| sequencer_reset | at most 0 | 0 | no corner | met, RTL in Icarus |
+| flow_setup_slack | at least 0 ns | 8.93 ns | slow | met, routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.27 ns | fast | met, routed sequencer |
+| flow_violations | at most 0 | 0 | both corners | met, routed sequencer |
 | wake_det_high (own row) | -50 to 50 mV | +36.4 mV | fast, in the dark | met, extracted core |
 | wake_det_low (own row) | -50 to 50 mV | -124.8 mV | fast, 220 nA | missed, extracted core |
-| model_agreement | at most 2 % | not measured | | open, model not built |
-| read_noise (stretch) | at most 1,000 e- rms | 1,230 e- rms (1,077 at typical) | slow at 85 C | missed, estimate |
-| sequencer_failures | at most 0 | not measured | | open, sequencer not built |
-| sequencer_checks | at least 50 | not measured | | open, sequencer not built |
-| sequencer_reset | at most 0 | not measured | | open, sequencer not built |
-| flow_setup_slack | at least 0 ns | not measured | | open, flow not built |
-| flow_hold_slack | at least 0 ns | not measured | | open, flow not built |
-| flow_violations | at most 0 | not measured | | open, flow not built |
 
 The core passes DRC and LVS, and SIGNOFF PASS is its verdict. The channel's
 verdict is SIGNOFF OPEN: every failure is on signoff/pending. wake_det_low
 is missed because at the release of the preset MN1's gate sits at the
 replica's 5 nA point, so det falls by n UT ln(I/5 nA) before the loop
 follows. Three attempts at it are recorded in doc/design_notes.rst. The
-stretch row read_noise gates nothing and still uses the first cut's
-estimate, whose two-sample weighting waits for the model. The loop bench
-printed a note that one operating point converged only by ngspice's
-transient fallback; every sample's figure lay within the row.
+stretch row read_noise gates nothing; the model's two-sample estimate
+(datasheet, section 8) is 1,380 to 1,621 electrons and misses it as well.
+All six planted faults were caught. signoff noted that some operating
+points of the core, loop, frame and linearity benches converged only by
+ngspice's transient fallback. Every figure of those benches lay within its
+row, the loop benches check the carried current of each point, and the
+frame and linearity benches start from 4 us of sleep, which parks det, gn
+and gp at the rails before the first wake.
 
 ## Tools
 
@@ -141,13 +144,26 @@ the model bench at one corner and writes the model's long records
 (linearity at 216 currents, noise per term, temperature, low shunt).
 
 CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
-`make test` and ends with signoff's verdict. `.ci/run` on a fresh clone with
-an empty HOME took 23 min 5 s on this 8-core machine (77 min of CPU), package
-installs included, and 23 min 58 s when repeated on the final commit. The power bench alone takes about 15 min at the typical
-corner, so a 2-core machine needs about 45 min.
+`make test` and ends with signoff's verdict. `.ci/run` on a fresh clone of
+commit a643336 with an empty HOME took 25 min 26 s on this 8-core machine,
+package installs included. The longest runs are the linearity bench (seven
+frames under the sequencer, about 19 min a corner) and the power bench
+(about 15 min at typical). The whole run takes an estimated 146 min of CPU
+(77 min measured before the RTL came into the frame and linearity benches,
+plus their longer runs), so a 2-core machine would need roughly 75 min,
+within the 120 min that CI allows. This was estimated, not run.
 
 ## Documents
 
+- doc/datasheet.rst, the datasheet: design, ports, operating conditions,
+  frame timing, the results of every row, the datasheet cases, the model
+  and the curves
+- doc/datasheet_full_well.png, doc/datasheet_bias.png and
+  doc/datasheet_wake.png, drawn by `scripts/plot_datasheet.py` from the
+  datasheet cases (`make datasheet`, then `make datasheet-plots`)
+- doc/records/, the model's long records at each corner, and
+  doc/model_linearity.png and doc/model_noise.png from the typical corner,
+  written by `scripts/model_records.py` (`make model-records CORNER=...`)
 - doc/design_review.rst, the review of the plan and the run that covers
   each finding
 - doc/design_notes.rst, each design failure met with its cause and fix
@@ -158,7 +174,8 @@ corner, so a 2-core machine needs about 45 min.
 - doc/crossings.rst, the crossing runs
 - doc/gmid.png, gm/ID of the HV devices, drawn by `scripts/gmid.py plot`
   from the table that `scripts/gmid.py sweep` makes (`make gmid`)
-- doc/frame.png, one frame at 100 nA at the typical corner on the
-  extracted core, drawn by `scripts/plot_frame.py` from the frame bench
-  (`make plots` on 2026-12-22). det leaves the plot at the release of the
-  preset, the missed wake_det_low row.
+- doc/frame.png, one frame at 100 nA under the sequencer's RTL at the
+  typical corner on the extracted core, drawn by `scripts/plot_frame.py`
+  from a run of the frame bench on 2026-12-22 (`make plots` makes the
+  same). det leaves the plot at the release of the preset, the missed
+  wake_det_low row.
