@@ -6,12 +6,10 @@ Corner crossings
 
 The locked corners move process, supply and temperature together. Each
 block's own bench, the whole frame and the start-up bench were also run once
-at the crossings below, on the first cut's schematic, by ``make crossings``
-on 2026-12-21 (no mismatch). Section 2 keeps those figures. They were not
-run again after the unit-finger mirror, the new det clamp and the drawn
-core, apart from the runs of section 3 and the bias_ref block bench of the
-design notes (section 5). The corners are defined in
-benches/crossings/crossings.toml.
+at the crossings below by ``make crossings`` on 2026-12-22 (commit eb1cc57,
+no mismatch), with the extracted core in every bench that holds it and the
+frame driven by the sequencer's RTL. Section 2 gives those figures. The
+corners are defined in benches/crossings/crossings.toml.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +53,9 @@ benches/crossings/crossings.toml.
 2. Results
 ----------
 
-Every block kept working at every crossing. The table gives the figures that
-carry a row or a block target.
+Every block kept working at every crossing, and every figure that carries a
+row of the specification met it. The table gives the figures that carry a
+row or a block target.
 
 .. list-table::
    :header-rows: 1
@@ -69,52 +68,58 @@ carry a row or a block target.
      - fast_wcs
    * - frame transimpedance_mohm
      - 4.27 to 6.4
-     - 5.64
+     - 5.62
      - 4.68
-     - 5.64
-     - 4.71
+     - 5.63
+     - 4.70
    * - startup loop_vdet_mv
      - -5 to 5
-     - -1.26
+     - -1.23
      - -0.90
      - -1.17
-     - 0.01
+     - -0.60
    * - startup startup_us
      - at most 20
-     - 1.81
-     - 1.95
-     - 1.83
-     - 1.94
+     - 1.79
+     - 1.92
+     - 1.82
+     - 1.92
    * - cmi_core gain_max
      - at most 0.99
      - 0.935
-     - 0.941
+     - 0.942
      - 0.934
      - 0.949
    * - cmi_core vdet_min_mv and vdet_max_mv
      - -5 to 5
-     - -1.88, -1.49
-     - -1.07, -0.89
-     - -1.37, -1.17
-     - -1.40, -0.51
+     - -1.81, -1.50
+     - -1.04, -0.87
+     - -1.34, -1.15
+     - -1.33, -0.78
    * - cmi_core efficiency_pct
      - at least 97
-     - 99.20
-     - 99.55
-     - 99.41
-     - 99.57
+     - 99.21
+     - 99.56
+     - 99.42
+     - 99.52
    * - cmi_core capacity_e
      - at least 1.0e7
-     - 1.086e7
-     - 1.093e7
-     - 1.085e7
-     - 1.099e7
+     - 1.076e7
+     - 1.084e7
+     - 1.074e7
+     - 1.091e7
    * - bias_ref rep_settle_us
      - at most 20
      - 2.9
      - 7.4
      - 6.4
      - 3.2
+   * - bias_ref vcasp_settle_us
+     - at most 25 (release of pre)
+     - 7.3
+     - 13.6
+     - 15.4
+     - 5.8
    * - level_shift delay_rise_ns and delay_fall_ns
      - at most 50
      - 1.5, 3.6
@@ -142,12 +147,21 @@ carry a row or a block target.
 
 The frame at the crossings is judged against the corner window of 4.27 to
 6.4 MOhm. The typical-only window (4.8 to 5.87 MOhm) does not apply there,
-and signoff's printout marks it missed at slow_high and fast_wcs.
+and signoff's printout marks it missed at slow_high and fast_wcs, which is
+why ``signoff sim`` of the frame exits with status 1.
+
+The cmi_core block bench also runs a frame from sleep at 5 nA with ideal
+stand-ins for the replica, set 30 mV towards lower current. Its
+loop_vdet_mv is -5.4 and -4.4 mV at fast_low and fast_wcs, and -41 mV at
+slow_high and slow_bcs, where the loop has not settled from the stand-in
+point by the end of the 150 us reset at -20 C. The case is listed here and
+is not a row. With the real replica the channel's start-up bench reads
+-0.90 and -1.17 mV at the two slow crossings (row loop_startup).
 
 At fast_low and fast_wcs, bias_ref's vcasp leaves MP3 (at 5 nA) and MP1 (at
-220 nA) 12 to 31 mV short of the model's saturation voltage. The unit cell's
-block bench shows that A and the output ratio move by less than 0.1 % there,
-because MP1, MP2 and MP5 share the same source-drain voltage.
+220 nA) 17 to 36 mV short of the model's saturation voltage (design review
+D7, open). MP1, MP2 and MP5 share the same source-drain voltage, so the
+output ratio moves by less than 0.3 % at 220 nA (design review, section 4).
 
 3. Mismatch at fast_low
 -----------------------

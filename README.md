@@ -130,6 +130,10 @@ make frame
 make test
 ```
 
+Both were run on fresh clones on 2026-12-22 with an empty HOME: `make
+frame` took 2 min 58 s and printed 5.096 MOhm, and `make test` ran as part
+of the CI run below.
+
 Other targets: `make layout` draws the core into build/gds/cmi_core.gds,
 `make layout-plot` redraws doc/layout_core.png from it, `make bench
 BENCH=wake CORNER=slow` runs one bench at one corner, `make gmid` redraws
