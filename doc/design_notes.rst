@@ -265,3 +265,37 @@ on the extracted core.
        edges cost about 28 steps a cycle.
      - The bench clock has 5 ns edges and the RTL benches use KLU, which
        brought a frame to about 2 min 50 s.
+
+7. Model bench
+--------------
+
+Each failure met while building the model bench is listed below with its
+cause and fix. The figures come from single runs of the model bench with
+``signoff sim`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At the fast corner the bench stopped with "mirror: 8.3e-11 A carried
+       for 1e-08 A, so the loop is dead or stuck"
+     - A closed-loop sweep point near 10 nA did not converge under the
+       tightest tolerances, and ngspice's transient fallback landed on the
+       loop's zero-current state, the second operating point of a current
+       feedback loop.
+     - The closed-loop sweeps run down from 220 nA at reltol 1e-5, so each
+       point starts from a running loop. The gn-held runs start from the
+       sweep's own point, and a held sweep may drop one point that lies off
+       its line. A second such point fails the run.
+   * - The model's temperature record reads -1.46 mV at 5 nA and 85 C, and
+       the transistors -0.68 mV at the fast corner
+     - The record scales the bias and the input resistance with absolute
+       temperature from one corner's parameters, and the transistors' bias
+       does not follow absolute temperature at the hot end. The cause was
+       not analysed further.
+     - Not fixed. The datasheet (section 8) says that the temperature
+       record shows trends only, and the bias rows are judged on the
+       transistors at every corner.

@@ -222,7 +222,10 @@ is named, extracted where the core is part of the run.
        case is a listed miss: with pre held at 5 nA the start-up bench
        still prints loop_vdet_mv.
      - tests of scripts/measure.py; fault preset_never_released on
-       wake_time; wake, startup and loop benches
+       wake_time; wake, startup and loop benches. The excursion bench
+       printed no det figure on a copy with vcasp tied to vdd (2.4 pA
+       mirrored at the end of reset, typical, ``signoff sim`` on
+       2026-12-22).
    * - D3
      - A was set by a finger-width step, so the mirror could not be drawn
        in common centroid.
