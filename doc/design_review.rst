@@ -88,7 +88,8 @@ Fix column come from the block benches and from ``make crossings`` of
      - A free-running 10 MHz clock in the sequencer costs sleep current.
      - minor
      - Clock gated in sleep except for the start synchroniser.
-     - sequencer not built yet (signoff/pending)
+     - sequencer testbench (the gated clock does not toggle in sleep,
+       rows sequencer_failures and sequencer_checks)
    * - R12
      - Level shifter at vdd_logic = 1.08 V against vdd = 3.6 V.
      - minor
@@ -98,8 +99,9 @@ Fix column come from the block benches and from ``make crossings`` of
    * - R13
      - Low-shunt detector (250 kOhm) loses efficiency at low current.
      - minor
-     - Datasheet case, stated plainly.
-     - datasheet table, not built yet (signoff/pending)
+     - Datasheet case, stated plainly: 39 to 65 % at 10 nA at the end of
+       reset, 95 % at 100 nA.
+     - datasheet, section 7.4 (make datasheet and make model-records)
    * - S1
      - The 5 nA replica cannot charge gn and gp during wake. gp needs
        1.25 pC, and 5 nA gives 0.125 pC in 25 us.
