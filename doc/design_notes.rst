@@ -259,6 +259,14 @@ on the extracted core.
      - The linearity bench runs its seven frames as one transient, with a
        start every 190 us and the photocurrent stepped in each sleep.
        measure.py splits the record at the sample strobes.
+   * - The flow's timing script crashed (segmentation fault) at the slow
+       corner once it counted electrical violators
+     - OpenSTA's sta::max_slew_violation_count and its twins were called
+       on the routed design in the flow's run step (bash scripts/flow.sh,
+       2026-12-22). The cause was not analysed further.
+     - The script writes report_check_types -violators to a report and
+       counts its VIOLATED lines. With a 0.05 ns slew limit forced on the
+       routed design it counted 562, and with the Liberty limits 0.
    * - A frame took 4 min instead of 40 s
      - Every edge of the 10 MHz clock is a breakpoint, and the time step
        after a breakpoint starts at a tenth of the next interval, so 1 ns

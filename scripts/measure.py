@@ -299,10 +299,10 @@ def rising_crossings(signal):
     """Indices of the first sample at or above the middle of the signal's
     swing after each rise through it."""
     signal = np.asarray(signal, dtype=float)
-    middle = (np.max(signal) + np.min(signal)) / 2
-    above = signal >= middle
-    if np.max(signal) <= np.min(signal):
+    high, low = np.max(signal), np.min(signal)
+    if high <= low:
         return np.array([], dtype=int)
+    above = signal >= (high + low) / 2
     return np.nonzero(~above[:-1] & above[1:])[0] + 1
 
 
