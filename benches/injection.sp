@@ -42,6 +42,17 @@ let efficiency_pct = i_input / iph * 100
 let mirror_ratio = i_mirror / iph
 let latched = (v_det_hi gt 0.1) or (v_det_lo lt -0.1) or (mirror_ratio gt 2)
 let vdet_mv = v_det * 1000
-print efficiency_pct latched mirror_ratio vdet_mv
+print mirror_ratio vdet_mv
+
+* A clamp left on takes the photocurrent past the loop and still counts in
+* i(vin), so both figures are printed only where the mirror carries the
+* photocurrent within 5 % plus 1 nA of junction leakage.
+let carried_error = abs(i_mirror - iph)
+let carried_window = 0.05 * iph + 1n
+if carried_error lt carried_window
+  print efficiency_pct latched
+else
+  echo "injection: the loop does not carry the photocurrent, no efficiency_pct or latched"
+end
 .endc
 .end
