@@ -32,12 +32,30 @@ Cline out  0   2p
 
 .options method=gear reltol=1e-5 abstol=1e-14
 .control
-save v(det)
+save v(det) i(vcapb)
 dc idet 5n 200n 5n
 let vdet_hi = vecmax(v(det))
 let vdet_lo = vecmin(v(det))
 let vdet_max_mv = vdet_hi * 1000
 let vdet_min_mv = vdet_lo * 1000
-print vdet_max_mv vdet_min_mv
+
+* A det clamp left on takes the photocurrent past the loop, so the bias is
+* printed only where the mirror carries the photocurrent at every point of
+* the sweep, within 5 % plus 1 nA of junction leakage.
+let mirrored = i(vcapb)
+let points = length(mirrored)
+let photo = (vector(40) + 1) * 5n
+if points eq 40
+  let carried_error = abs(mirrored - photo) - (0.05 * photo + 1n)
+  let carried_worst = vecmax(carried_error)
+  echo "bias: worst carried error $&carried_worst A beyond the window"
+  if carried_worst lt 0
+    print vdet_max_mv vdet_min_mv
+  else
+    echo "bias: the loop does not carry the photocurrent, no vdet_max_mv or vdet_min_mv"
+  end
+else
+  echo "bias: the sweep gave $&points points instead of 40, no figures"
+end
 .endc
 .end

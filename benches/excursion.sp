@@ -9,8 +9,8 @@ channel wake excursion testbench
 Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
-* controls, rst falls at 180 us
-Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+* controls, rst falls at 61 us
+Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -45,7 +45,7 @@ while k < 3
   let current_now = currents[k]
   set current_text = $&current_now
   alter idet dc = $current_text
-  tran 10n 181u
+  tran 10n 62u
   meas tran t_pd when v(pd)=0.6 fall=1
   meas tran t_rst when v(rst)=0.6 fall=1
   let t_from = t_pd + 5n

@@ -37,7 +37,7 @@ set wr_vecnames
 set wr_singlescale
 shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
 save v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
-tran 20n 190u
+tran 20n 80u
 
 * record for the window measurement and the frame plot
 let iph = 0 * time + @idet[dc]

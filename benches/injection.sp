@@ -10,7 +10,7 @@ Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
 * controls, wake and reset only
-Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -28,14 +28,14 @@ Cline out  0   2p
 .options method=gear reltol=1e-4 abstol=1e-14 itl1=1000
 .control
 save v(det) i(vin) i(vcapb)
-tran 50n 180u
+tran 50n 61u
 
 * settled values over the last 10 us of reset
-meas tran i_input avg i(vin) from=170u to=180u
-meas tran i_mirror avg i(vcapb) from=170u to=180u
-meas tran v_det avg v(det) from=170u to=180u
-meas tran v_det_hi max v(det) from=170u to=180u
-meas tran v_det_lo min v(det) from=170u to=180u
+meas tran i_input avg i(vin) from=51u to=61u
+meas tran i_mirror avg i(vcapb) from=51u to=61u
+meas tran v_det avg v(det) from=51u to=61u
+meas tran v_det_hi max v(det) from=51u to=61u
+meas tran v_det_lo min v(det) from=51u to=61u
 
 let iph = @idet[dc]
 let efficiency_pct = i_input / iph * 100

@@ -9,10 +9,10 @@ channel linearity testbench
 Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
-* 10 MHz clock, reset and a start request every 190 us from 4 us on
+* 10 MHz clock, reset and a start request every 80 us from 4 us on
 Vclk    clk    0  PULSE(0 {vdd_logic} 50n 5n 5n 45n 100n)
 Vrstn   rst_n  0  PWL(0 0  0.5u 0  {0.5u+5n} {vdd_logic})
-Vstart  start  0  PULSE(0 {vdd_logic} 4u 5n 5n 2u 190u)
+Vstart  start  0  PULSE(0 {vdd_logic} 4u 5n 5n 2u 80u)
 
 * sequencer
 Xseq  clk rst_n start pd pre rst sel sample busy  sequencer_rtl  vlog={vdd_logic}
@@ -25,8 +25,8 @@ Vcapb capb 0 0
 * The photocurrent steps to its next value 2 us before each start, while the
 * channel sleeps, so every frame sees one current from its wake on.
 Vin   det  dm  0
-Idet  dm   0   PWL(0 5n  192u 5n  192.01u 20n  382u 20n  382.01u 50n  572u 50n  572.01u 100n
-+                  762u 100n  762.01u 150n  952u 150n  952.01u 200n  1142u 200n  1142.01u 220n)
+Idet  dm   0   PWL(0 5n  82u 5n  82.01u 20n  162u 20n  162.01u 50n  242u 50n  242.01u 100n
++                  322u 100n  322.01u 150n  402u 150n  402.01u 200n  482u 200n  482.01u 220n)
 Rsh   dm   0   20Meg
 Cdet  dm   0   100f
 
@@ -40,7 +40,7 @@ set wr_vecnames
 set wr_singlescale
 shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
 save v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) @idet[current]
-tran 20n 1330u
+tran 20n 556u
 
 * one record of all seven frames, split at the sample strobes
 let iph = @idet[current]

@@ -9,17 +9,16 @@ Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
 * controls
-* Sleep to 40 us, wake 25 us, reset 150 us, integrate 8 us and sample 2 us,
-* then pd and rst are asserted again at 225 us. The sleep before the frame is
-* read from 20 to 40 us and the sleep after it from 245 to 265 us. By 245 us
-* the charge left on Cint, det, gn and gp adds less than 1 % to the sleep
-* current at the fast corner, and about 30 pA at typical.
+* Sleep to 40 us, wake 25 us, reset 31 us, integrate 8 us and sample 2 us,
+* then pd and rst are asserted again at 106 us. The sleep before the frame
+* is read from 20 to 40 us and the sleep after it from 126 to 146 us, 20 us
+* after pd, as in the longer frame before.
 .param tedge = 1n
 .param tpd = 40u
 .param tpre = 65u
-.param trst = 215u
-.param tsel = 223u
-.param tback = 225u
+.param trst = 96u
+.param tsel = 104u
+.param tback = 106u
 Vpd   pd_s   0  PWL(0 {vdd_logic}  {tpd} {vdd_logic}  {tpd+tedge} 0  {tback} 0  {tback+tedge} {vdd_logic})
 Vpre  pre_s  0  PWL(0 0  {tpd} 0  {tpd+tedge} {vdd_logic}  {tpre} {vdd_logic}  {tpre+tedge} 0)
 Vrst  rst_s  0  PWL(0 {vdd_logic}  {trst} {vdd_logic}  {trst+tedge} 0  {tback} 0  {tback+tedge} {vdd_logic})
@@ -46,7 +45,7 @@ Cline out  0   2p
 set wr_vecnames
 set wr_singlescale
 save i(vdd) i(vlog) i(vpd) i(vpre) i(vrst) i(vsel) v(vdd) v(vdd_logic) v(pd) v(rst) v(sel) i(vcapb)
-tran 20n 265u
+tran 20n 146u
 
 * supply current with the control sources, and supply power
 let i_total = -i(vdd) - i(vlog) + abs(i(vpd)) + abs(i(vpre)) + abs(i(vrst)) + abs(i(vsel))

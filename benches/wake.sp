@@ -10,7 +10,7 @@ Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
 * controls, pd released at 5 us
-Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog={vdd_logic}
 
 * channel, mirrored current returns through the charge probe in reset
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -29,7 +29,7 @@ Cline out  0   2p
 set wr_vecnames
 set wr_singlescale
 save i(vcapb)
-tran 20n 180u
+tran 20n 61u
 let imirror = i(vcapb)
 wrdata wake.dat imirror
 .endc

@@ -32,24 +32,30 @@ Xcsu   kick    vss     cap_cmim  w=10u  l=10u                            ; 150 f
 * Cascode bias
 * ---------------------------------------------------------------------------
 * vdd - vcasp is the sum of two weak-inversion PMOS gate voltages, so it
-* follows the threshold of MP1 and MP3 over process and temperature. It
-* splits the margin between MP3 at 5 nA and MP1 at 220 nA, which at ff and
-* 85 C is short of saturation for both by 17 to 36 mV.
-Xmca   vy      vy      vdd   vdd  sg13_hv_pmos  w=150u  l=1u    ng=15   ; stands for MP1, IC 0.014, table hv_pmos L=1u, width set by a vcasp sweep
-Xmcb   vcasp   vcasp   vy    vy   sg13_hv_pmos  w=50u   l=0.45u ng=5    ; stands for MP3, bulk at source, width set by the same sweep
+* follows the threshold of MP1 and MP3 over process and temperature. At ff,
+* 3.6 V and 85 C no single vcasp saturates both MP3 at 5 nA and MP1 at
+* 220 nA (an even split leaves both about 70 mV short of vdsat). MP1 is
+* kept at the edge of saturation and MP3 takes the shortfall, because MP3
+* in triode moves the output ratio by under 0.1 %, whereas every 0.1 V less
+* drop adds about 0.8 % to the 5 nA output through leakage at MP6's drain.
+Xmca   vy      vy      vdd   vdd  sg13_hv_pmos  w=300u  l=1u    ng=30   ; stands for MP1, gm/ID 25, IC 0.007, table hv_pmos L=1u, width set by a vcasp sweep
+Xmcb   vcasp   vcasp   vy    vy   sg13_hv_pmos  w=200u  l=0.45u ng=20   ; stands for MP3, bulk at source, gm/ID 26, table hv_pmos L=0.45u, width set by the same sweep
 Xmnc   vcasp   vn      vss   vss  sg13_hv_nmos  w=10u   l=2u    ng=1    ; 0.25 uA sink, quarter of MNA
 
 * ---------------------------------------------------------------------------
 * Loop replica
 * ---------------------------------------------------------------------------
 * Both branches run at the current density of the unit cell at 5 nA. The
-* widths absorb the threshold shift from L = 10u to L = 1u (PMOS -19 mV,
-* NMOS +63 mV, constant within 8 mV over the corners).
-Xmp1r  p1r     gp_rep  vdd   vdd  sg13_hv_pmos  w=400u  l=1u    ng=40   ; MP1 at 5 nA scaled to 0.5 uA, gm/ID 25, table hv_pmos L=1u
-Xmp3r  gp_rep  vcasp   p1r   vdd  sg13_hv_pmos  w=400u  l=1u    ng=40   ; MP3 copy, same fingers as MP1R
+* widths absorb the threshold shift from the core's lengths (PMOS L = 1.5u to
+* 0.45u, about -30 mV, NMOS L = 10u to 1u, about +60 mV). The reference
+* current follows UT / R, which alone moves both replica gates by 10 mV
+* or so at slow and fast, so the widths are set for equal and opposite
+* errors at those two corners rather than for zero error at typical.
+Xmp1r  p1r     gp_rep  vdd   vdd  sg13_hv_pmos  w=780u  l=0.45u ng=78   ; MP1 at 5 nA scaled to 0.5 uA, gm/ID 26, table hv_pmos L=0.45u
+Xmp3r  gp_rep  vcasp   p1r   vdd  sg13_hv_pmos  w=780u  l=0.45u ng=78   ; MP3 copy, same fingers as MP1R
 Xmnsp  gp_rep  vn      vss   vss  sg13_hv_nmos  w=20u   l=2u    ng=2    ; 0.5 uA sink, half of MNA
 Xmpsn  gn_rep  ibias_p vdd   vdd  sg13_hv_pmos  w=2u    l=8u    ng=1    ; 0.25 uA source, quarter of a bias unit
-Xmn2r  gn_rep  gn_rep  vss   vss  sg13_hv_nmos  w=1220u l=1u    ng=122  ; MN2 at 4.75 nA scaled to 0.25 uA, gm/ID 29, table hv_nmos L=1u
+Xmn2r  gn_rep  gn_rep  vss   vss  sg13_hv_nmos  w=310u  l=1u    ng=31   ; MN2 at 4.33 nA scaled to 0.25 uA, gm/ID 29, table hv_nmos L=1u
 
 * ---------------------------------------------------------------------------
 * Power-down

@@ -10,7 +10,7 @@
 * det stays clamped through wake and is released with the replica preset,
 * so the pd edge puts no charge on det. Each clamp puts under 1 fC on det.
 * At the release det still falls by n UT ln(I / 5 nA) until the loop
-* follows, 125 mV at 220 nA and the fast corner.
+* follows, about 150 mV at 220 nA and the fast corner.
 Xmdet   det   pd_h    vss     vss  sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ; sleep, 4.7 kOhm, 1 mV at 220 nA
 Xmdetw  det   pre_h   vss     vss  sg13_hv_nmos  w=0.3u  l=0.45u ng=1  ; wake, holds det across the pd edge
 Xmgn    gn    pd_h    vss     vss  sg13_hv_nmos  w=0.5u  l=1u    ng=1  ; 7 kOhm, 0.7 pA off at 85 C

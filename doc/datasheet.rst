@@ -7,10 +7,11 @@ CMI column readout channel, IHP SG13G2
 The channel reads one column of a snapshot mid-wave infrared imager. A
 photovoltaic detector, held within a few millivolts of zero bias, is read by
 current mirroring integration (CMI): an NMOS pair and a high-swing cascode
-PMOS mirror close a current feedback loop whose gain A = 28/30 sits below
-one. The loop settles with the detector node about UT ln(1/A) below zero
-(-0.7 to -1.4 mV) and copies the detector current onto a 1.5 pF cap_cmim
-integration capacitor. A PMOS source follower drives the 2 pF column line.
+PMOS mirror close a current feedback loop whose gain A = 26/30 sits below
+one. MN1 is 10 % wider than MN2, which offsets the n UT ln(A) term, so the
+detector settles within about 0.5 mV of zero bias before mismatch, and the
+loop copies the detector current onto a 1.5 pF cap_cmim integration
+capacitor. A PMOS source follower drives the 2 pF column line.
 Between frames the channel is powered down, and on wake a replica of the
 loop presets the mirror gates, so the loop starts near its 5 nA operating
 point instead of from the rails.
@@ -232,7 +233,7 @@ identical level shifters.
      - 0
      - 1
      - 1
-     - 1500 cycles (150 us)
+     - 310 cycles (31 us)
      - det and the preset released together, the loop settles, Cint
        shorted
    * - integrate
@@ -271,8 +272,12 @@ The sequencer's response to abnormal inputs is defined as follows.
      - no frame, because the synchroniser resets high, so start must be
        seen low for a rising edge to count
 
-The shortest start period that loses no frame is 1,851 cycles, one frame of
-1,850 cycles and one cycle of sleep. busy is high from the fall of pd to its
+The reset phase is 1.2 times the 25.4 us that the loop needs from the fall
+of pre to settle within 1 % at 5 nA at the fast corner (section 7.3). A
+frame takes 66.2 us from the rise of start to the sample strobe (the frame
+bench at typical on 2026-12-22), against 185.2 us with the earlier 150 us
+reset. The shortest start period that loses no frame is 661 cycles, one
+frame of 660 cycles and one cycle of sleep. busy is high from the fall of pd to its
 rise, and a start edge that arrives while busy is low is taken.
 
 6. Results
@@ -530,8 +535,9 @@ out of headroom.
 
 With the loop settled in reset, the photocurrent steps from half its value
 to its value, and the mirrored current is read until it stays within 1 % of
-its final value. Below 5 nA the loop's time constants exceed the 150 us
-reset (design review, D8).
+its final value. The figures come from ``make datasheet`` on 2026-12-22, on
+the extracted core. Before the loop-speed re-size the 5 nA step took 162.5,
+125.4 and 215.5 us (design review, F2).
 
 .. list-table::
    :header-rows: 1
@@ -542,26 +548,26 @@ reset (design review, D8).
      - slow
      - fast
    * - 5 nA
-     - 162.5 us
-     - 125.4 us
-     - 215.5 us
+     - 27.3 us
+     - 19.5 us
+     - 44.1 us
    * - 50 nA
-     - 12.2 us
-     - 10.1 us
-     - 15.1 us
+     - 2.40 us
+     - 2.13 us
+     - 2.70 us
    * - 200 nA
-     - 3.60 us
-     - 3.06 us
-     - 4.56 us
+     - 0.836 us
+     - 0.758 us
+     - 0.954 us
 
 7.3 Time from wake to integration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A frame from sleep into 20 MOhm, with a reset held long enough, gives the
 time from the fall of pd until the mirrored current stays within 1 % of the
-photocurrent. The sequencer releases rst 175 us after the fall of pd, so at
-5 nA and the fast corner the loop is settled only 10 us before integration
-starts (design review, D9).
+photocurrent, from the same run. pre falls 25 us after pd, so at 5 nA and
+the fast corner the loop needs 25.4 us from the fall of pre, and the
+sequencer releases rst 31 us after it.
 
 .. list-table::
    :header-rows: 1
@@ -572,13 +578,13 @@ starts (design review, D9).
      - slow
      - fast
    * - 5 nA
-     - 77.0 us
-     - 126.3 us
-     - 165.2 us
+     - 40.4 us
+     - 41.8 us
+     - 50.4 us
    * - 100 nA
-     - 35.1 us
-     - 33.7 us
-     - 36.9 us
+     - 27.3 us
+     - 27.0 us
+     - 27.6 us
 
 7.4 Low-shunt detector
 ~~~~~~~~~~~~~~~~~~~~~~

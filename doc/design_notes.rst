@@ -307,3 +307,99 @@ cause and fix. The figures come from single runs of the model bench with
      - Not fixed. The datasheet (section 8) says that the temperature
        record shows trends only, and the bias rows are judged on the
        transistors at every corner.
+
+8. Loop speed and the shorter frame
+-----------------------------------
+
+The settling of the loop at 5 nA set the reset phase, so the pair, the
+mirror and the replica were re-sized for speed. The sizing runs used the
+half-to-full step at 5 nA (benches/sizing/settle_5na.sp) at the fast
+corner, first on the schematic with the drawn core's wiring on gn and gp
+added as capacitors, then on the extracted core. Three sizings were tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Sizing
+     - Settling at 5 nA, fast corner
+     - Margins
+   * - Mirror unit 1.7 by 2.5 um (counts 30/28/30), pair 4 fingers of
+       2.5 by 10 um
+     - 55.5 us on the schematic with 0.1 pF on each of gn and gp
+     - A reached 0.9716 in 15 fast samples (sigma 0.015), 0.0034 short of
+       0.975
+   * - Mirror unit 1.7 by 2 um with A = 26/30, MN1 fingers 2.75 um and MN2
+       2.5 um
+     - 47.7 us on the schematic with the same wiring, 60.3 us on the first
+       extracted core
+     - A at most 0.905 and bias -2.83 to +2.28 mV in 45 samples on the
+       schematic
+   * - Mirror unit 1.7 by 1.5 um, same counts and pair (the final sizing)
+     - 47.1 us on the extracted core with the earlier vcasp, 44.1 us with
+       vcasp re-centred
+     - A at most 0.903 and bias -2.10 to +3.06 mV in 45 samples on the
+       extracted core
+
+Each failure met on the way is listed below with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A quarter of the mirror's area left A 0.0034 below 0.975 in 15
+       samples at the fast corner
+     - sigma(A) grew from 0.45 % to 1.5 % with the short unit, and impact
+       ionisation in MN1 lifts A by about 0.015 at 3.6 V.
+     - A was lowered to 26/30 and MN1 made 10 % wider than MN2, so
+       n UT ln(A W1/W2) keeps the bias centred at every temperature. The
+       settling time hardly depends on A (57.7 against 55.5 us).
+   * - The first extracted core settled in 60.3 us at the fast corner, 7 us
+       slower than the schematic with its gn and gp wiring
+     - The cascode sources p1, p2 and p5 carried 144 to 166 fF of tracks
+       that ran through every mirror row. At ff and 85 C MP3 sits short of
+       saturation at 5 nA, so these nodes add a slow pole to the loop.
+       Adding their capacitance to the schematic gave the same 10 us.
+     - Tracks at a 1 um pitch instead of 0.7 um, trunks at 1.5 um, the
+       mirror's gates joined by a poly bar so gp needs no track in the
+       mirror rows, and MP3 and MP4 in rows of their own so that gp and gn
+       run only through those rows. gp fell from 275 to 136 fF and gn from
+       153 to 85 fF, and the settling to 54.7 us, then 47.1 us with the
+       1.5 um unit.
+   * - The loop bench at the slow corner printed no A for one or two of 15
+       samples, with a mirrored current of -60 nA at 5 nA
+     - The closed-loop sweep's first point fell back to ngspice's transient
+       operating point, which runs only 10 us. The sweep then carried an
+       unsettled state, and its 5 nA point came back with a probe current
+       that breaks KCL at the cap node.
+     - The transient fallback runs 300 us (optran), and the carried check
+       and A are taken from the held operating points, each of which must
+       return under 10 % of the photocurrent through the hold.
+   * - The start-up bench's step check read 92 % of the added 5 nA at
+       typical
+     - About 4 % of the mirrored current charges the cap node's own
+       capacitance while Cint integrates and never reaches the charge
+       probe.
+     - The step is judged as the ratio of two currents read while Cint
+       integrates, so the share cancels.
+   * - With the shorter mirror the replica preset gp 71 to 103 mV low
+     - The replica was sized for the 10 um unit.
+     - The replica's PMOS moved to L = 0.45 um and its NMOS width to
+       310 um. gp_rep lands within 4 to 16 mV and gn_rep within 2 to 7 mV
+       of the core's at 5 nA on the schematic.
+
+The cascode bias was re-centred for the new unit (design review, D7). At
+ff, 3.6 V and 85 C no fixed vcasp saturates both MP3 at 5 nA and MP1 at
+220 nA. vcasp keeps MP1 at the edge of saturation at 220 nA (-3.4 mV
+against vdsat) and leaves MP3 107 mV short at 5 nA, where MP3 in triode
+moves the output copy by about 0.05 %. A cascode bias that follows the
+loop's current was tried on the schematic at the fast corner, as an ideal
+source holding vcasp 0.15 V below gp. It left MP1 21 mV short at 220 nA
+and 25 mV short at 5 nA, with MP3 4 mV in saturation at 5 nA. The two
+margins at 5 nA add to -20 to -22 mV with either bias, because the mirror
+diode leaves only vdd - gp, one source-gate voltage of MP1, across MP1 and
+MP3 together. No cascode bias can therefore saturate both at 5 nA at that
+corner, and the tracking bias was not built.

@@ -343,7 +343,7 @@ table below gives each finding, its severity, the fix and what covers it.
      - medium
      - busy is a registered output, high from the fall of pd to its rise.
        A start is taken only while busy is low, and the minimum start
-       period is 1,851 cycles (datasheet, section 5).
+       period was 1,851 cycles, and is 661 with the shorter reset (datasheet, section 5).
      - sequencer testbench (busy against pd in every cycle, at both
        edges of every frame)
    * - E5
@@ -368,3 +368,89 @@ table below gives each finding, its severity, the fix and what covers it.
      - The README follows the datasheet.
      - README
 
+
+5. Review of the drawn core and of the loop-speed plan
+------------------------------------------------------
+
+The landed channel with its drawn core, model, sequencer and datasheet was
+reviewed by one reviewer who had no part in it (findings F1 to F5), and the
+plan's paragraphs on loop speed by another (G1, G2 and G7). The table gives
+each finding with its fix and the run that covers it. Figures are from the
+extracted core unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The injection and bias benches printed passing figures with the
+       preset or the det clamp left on, because the photocurrent then
+       flows into the clamp and i(vin) still counts it.
+     - high
+     - The injection bench prints its figures only where the mirrored
+       current is within 5 % and 1 nA of the photocurrent. The bias bench
+       does the same at every point of its sweep. With the wake clamp's
+       gate swapped to pre_hb the bias bench printed no bias in each of the
+       20 samples that finished in a fault run of its row, which was
+       stopped because a sample at slow stalled in source stepping.
+     - faults preset_held_injection (injection_efficiency) and
+       det_clamp_swapped (loop_startup)
+   * - F2
+     - The loop settled at 5 nA in 125 to 216 us, so 150 us of the 185 us
+       frame was reset.
+     - high
+     - Mirror unit 1.7 by 1.5 um with A = 26/30, pair 4 fingers of 2.75
+       and 2.5 by 10 um, gp's wiring cut from 773 to 136 fF (design notes,
+       section 8). The datasheet's settle case gives 27.3, 19.5 and 44.1 us
+       at typical, slow and fast, and the integration-start case 40.4, 41.8
+       and 50.4 us from the fall of pd. Reset is now 310 cycles.
+     - datasheet settle and integration-start cases, loop and core rows
+       with samples, frame timing
+   * - F3
+     - The core row ran its samples at typical only.
+     - medium
+     - The locked row names typical, slow and fast, 15 samples each.
+     - core configuration (core_loop_gain)
+   * - F4
+     - The start-up bench printed loop_vdet_mv with pre held through the
+       frame, because the held replica carries about 5 nA.
+     - medium
+     - 5 nA more is added 5 us after rst falls, and the bias is printed
+       only where the integrated current doubles within 10 %. With pre held
+       the bench prints no loop_vdet_mv at typical and fast (step ratio
+       -0.04 and -0.07).
+     - start-up bench (loop_startup), run by hand on a copy with pre held
+   * - F5
+     - Datasheet 7.4 printed the 10 nA model value with a stray "0", and
+       the model's two-sample noise describes a reset-level sample that
+       the sequencer does not take.
+     - low
+     - The stray "0" is removed. The noise remark stands in the datasheet
+       (section 8), where the model's estimate is marked as an estimate.
+     - datasheet
+   * - G1
+     - A fourfold shrink alone still misses 50 us at the fast corner once
+       the drawn wiring is counted.
+     - high
+     - The sizing deck carries gn and gp wiring, the mirror unit is
+       a seventh of its earlier area, and the settle case is judged on the
+       extracted core (44.1 us at fast).
+     - datasheet settle case, sizing deck
+   * - G2
+     - A shorter pair turns the bias positive, because MN1's drain sits
+       near vdd and MN2's at gn.
+     - medium
+     - The pair keeps L = 10 um and only its width shrinks, and MN1's
+       10 % wider fingers centre the n UT ln(A) term instead.
+     - bias rows with samples
+   * - G7
+     - The reset margin was written two ways.
+     - low
+     - Reset is 1.2 times the loop's 1 % time from the fall of pre at 5 nA
+       at the fast corner: 25.4 us measured, 31 us (310 cycles) set.
+     - sequencer testbench (reset length), frame timing in the datasheet

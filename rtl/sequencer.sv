@@ -21,7 +21,7 @@ module sequencer (
     // --------------------------------------------------------------------------
 
     localparam int WAKE_CYCLES      = 250;
-    localparam int RESET_CYCLES     = 1500;
+    localparam int RESET_CYCLES     = 310;
     localparam int INTEGRATE_CYCLES = 80;
     localparam int SAMPLE_CYCLES    = 20;
     localparam int COUNT_WIDTH      = $clog2(RESET_CYCLES);

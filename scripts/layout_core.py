@@ -42,19 +42,19 @@ TEXT         = 25
 # the row, so that no two fingers share a source or drain and all see the same
 # edges.
 
-NMOS_W        = 10.0
 NMOS_L        = 10.0
 PMOS_W        = 1.7
-PMOS_L        = 10.0
+PMOS_L        = 1.5
 SWITCH_W      = 0.3
 SWITCH_L      = 0.45
-FINGER_PITCH  = 11.0
+NMOS_PITCH    = 11.0
+PMOS_PITCH    = 2.5
 OUTPUT_PITCH  = 2.8      # rows of the MP6 columns
 OUTPUT_ROWS   = 15
 SWITCH_PITCH  = 1.8
-TRACK_PITCH   = 0.7
-TRUNK_PITCH   = 1.0
-ROW_X         = 11.0
+TRACK_PITCH   = 1.0
+TRUNK_PITCH   = 1.5
+ROW_X         = 15.0
 CAP_SIDE      = 31.56
 VMIM_PITCH    = 1.26
 STACK_STEP    = 2.0      # cap and cap_b stacks, right of the switches
@@ -71,6 +71,7 @@ DIFF_END      = 0.34     # Cnt.c, Cnt.a and Cnt.f
 HEAD          = 0.60
 HEAD_CONT     = 0.30
 END_CAP       = 0.18     # Gat.c
+POLY_BUS_TOP  = 0.35     # 0.25 um bar, Gat.d asks 0.07 to Activ
 VIA_SIZE      = 0.19     # V1.a, Vn.a
 VIA_PAD       = 0.29
 BUS_WIDTH     = 0.40
@@ -85,33 +86,35 @@ WELL_SPACE    = 1.40     # NW.d1 asks 0.62
 # ------------------------------------------------------------------------------
 
 # Unit fingers of the two PMOS arrays, top row first, before a dummy is added
-# at each end of every row. Each table is point-symmetric about its centre, so
-# the centroid of every device lies there.
+# at each end of every row. The mirror table is point-symmetric about its
+# centre, so the centroid of every device lies there. The cascodes' mismatch
+# hardly moves their current, so MP3 and MP4 each take rows of their own, and
+# the gp and gn tracks run only through those rows.
 #
 #   letter   mirror array   fingers   cascode array   fingers
 #   A        MP1            30        MP3             30
-#   B        MP2            28        MP4             28
+#   B        MP2            26        MP4             26
 #   C        MP5            30        -
-#   D        -                        dummy           6
+#   D        dummy          2         dummy           8
 MIRROR_ROWS = (
     "C A B C A B C A B C A",
     "A B C A B C A B C A B",
-    "B C A B C A B C A B C",
+    "D C A B C A B C A B C",
     "C A B C A B C A B C A",
     "A C B A C B A C B A C",
-    "C B A C B A C B A C B",
+    "C B A C B A C B A C D",
     "B A C B A C B A C B A",
     "A C B A C B A C B A C",
 )
 CASCODE_ROWS = (
-    "D D D A A B B A",
-    "B A A B B A A B",
-    "A B B A A B B A",
-    "B A A B B A A B",
-    "B A A B B A A B",
-    "A B B A A B B A",
-    "B A A B B A A B",
-    "A B B A A D D D",
+    "D D D B B B B B",
+    "B B B B B B B B",
+    "B B B B B B B B",
+    "B B B B B D D D",
+    "D A A A A A A A",
+    "A A A A A A A A",
+    "A A A A A A A A",
+    "A A A A A A A D",
 )
 
 # The mismatch of a cascode hardly moves its current, so MP6 stays out of both
@@ -123,9 +126,11 @@ OUTPUT = (("p5", "vcasp", "pout"), ("pout", "vcasp", "p5"))
 MIRROR = {"A": ("vdd", "gp", "p1"), "B": ("vdd", "gp", "p2"), "C": ("vdd", "gp", "p5"), "D": ("vdd",) * 3}
 CASCODE = {"A": ("p1", "vcasp", "gp"), "B": ("p2", "vcasp", "gn"), "D": ("vdd",) * 3}
 
-# MN1 (A) and MN2 (B), mirrored about the centre of the row
+# MN1 (A) and MN2 (B), mirrored about the centre of the row. MN1's fingers
+# are 10 % wider, which centres the detector bias.
 NMOS_ROW = "D A B B A A B B A D"
 PAIR = {"A": ("det", "gn", "gp"), "B": ("vss", "gn", "gn"), "D": ("vss",) * 3}
+PAIR_W = {"A": 2.75, "B": 2.5, "D": 2.5}
 
 # Select and reset switches
 SWITCHES = (("pout", "sel_h", "cap"), ("cap", "rst_h", "cap_b"))
@@ -150,7 +155,7 @@ def centred(centre, count, step):
 
 
 def array_right(rows):
-    return ROW_X + (len(rows[0].split()) + 1) * FINGER_PITCH + PMOS_L + 2 * DIFF_END
+    return ROW_X + (len(rows[0].split()) + 1) * PMOS_PITCH + PMOS_L + 2 * DIFF_END
 
 
 class Core:
@@ -182,7 +187,7 @@ class Core:
     # Transistor finger on its own Activ island, gate contacts below it
     # --------------------------------------------------------------------------
 
-    def finger(self, x, y, width, length, nets):
+    def finger(self, x, y, width, length, nets, gate_contact=True):
         left, gate, right = nets
         island = length + 2 * DIFF_END
         self.box(ACTIV, x, y, x + island, y + width)
@@ -193,9 +198,10 @@ class Core:
         gate_x = x + DIFF_END + length / 2
         gate_y = y - HEAD_CONT - CONT_SIZE / 2
         columns = centred(gate_x, max(1, int((length - 0.56) / CONT_STEP) + 1), CONT_STEP)
-        for cx in columns:
-            self.square(CONT, cx, gate_y, CONT_SIZE)
-        self.box(METAL1, columns[0] - 0.13, gate_y - 0.13, columns[-1] + 0.13, gate_y + 0.13)
+        if gate_contact:
+            for cx in columns:
+                self.square(CONT, cx, gate_y, CONT_SIZE)
+            self.box(METAL1, columns[0] - 0.13, gate_y - 0.13, columns[-1] + 0.13, gate_y + 0.13)
 
         strips = (x + 0.15, x + island - 0.15)
         for sx in strips:
@@ -213,13 +219,20 @@ class Core:
 
     # A net with no track in the channel is left on its strip, to be joined
     # from above (pout at the select switch).
-    def row(self, x, base, width, length, fingers, tracks, pitch=FINGER_PITCH, reach=None):
+    # width is one value for the row or one per finger
+    # Gates on the bus net are joined by a poly bar below the fingers, and
+    # only the first of them drops to its track. This keeps gp's Metal2 out
+    # of the mirror rows.
+    def row(self, x, base, width, length, fingers, tracks, pitch, reach=None, bus=None):
         level = self.levels(base, tracks)
         bottom = base + 0.5 + (len(tracks) - 1) * TRACK_PITCH + 1.0
+        widths = width if isinstance(width, (list, tuple)) else [width] * len(fingers)
         span = {}
+        on_bus = [i for i, nets in enumerate(fingers) if nets[1] == bus]
         for i, nets in enumerate(fingers):
-            for sx, top, net in self.finger(x + i * pitch, bottom, width, length, nets):
-                if net not in level:
+            contact = i not in on_bus[1:]
+            for number, (sx, top, net) in enumerate(self.finger(x + i * pitch, bottom, widths[i], length, nets, contact)):
+                if net not in level or (number == 1 and i in on_bus[1:]):
                     continue
                 self.box(METAL1, sx - 0.08, level[net], sx + 0.08, top)
                 self.via([(VIA1, None)], sx, level[net])
@@ -232,7 +245,10 @@ class Core:
                 xs.append(self.trunk_x(net))
                 self.junctions[net].append(level[net])
             self.box(METAL2, min(xs) - 0.25, level[net] - BUS_WIDTH / 2, max(xs) + 0.25, level[net] + BUS_WIDTH / 2)
-        return bottom, bottom + width + 0.4
+        if len(on_bus) > 1:
+            self.box(GATPOLY, x + on_bus[0] * pitch + DIFF_END, bottom - HEAD,
+                     x + on_bus[-1] * pitch + DIFF_END + length, bottom - POLY_BUS_TOP)
+        return bottom, bottom + max(widths) + 0.4
 
     # --------------------------------------------------------------------------
     # Well and substrate ties
@@ -273,15 +289,17 @@ class Core:
     # Activ within the 20 um of LU.a (section 7.2). Fingers alternate in
     # direction, counted along the rows, so each device has as many sources on
     # the left as on the right.
-    def array(self, base, rows, devices, tracks):
-        right = array_right(rows)
+    # The ties and the well may reach further right than the fingers, to
+    # meet the ties that climb beside MP6.
+    def array(self, base, rows, devices, tracks, reach=0.0, bus=None):
+        right = max(array_right(rows), reach)
         start = base
         base = self.tie(ROW_X, right, base + WELL_MARGIN - 0.3, "vdd")
         for number, pattern in enumerate(reversed(rows)):
             letters = ["D"] + pattern.split() + ["D"]
             fingers = [devices[letter] if (number * len(letters) + column) % 2 else devices[letter][::-1]
                        for column, letter in enumerate(letters)]
-            bottom, base = self.row(ROW_X, base, PMOS_W, PMOS_L, fingers, tracks)
+            bottom, base = self.row(ROW_X, base, PMOS_W, PMOS_L, fingers, tracks, PMOS_PITCH, bus=bus)
             self.box(PSD, ROW_X - 0.3, bottom - HEAD - 0.1, right + 0.3, bottom + PMOS_W + 0.4)
             if number == len(rows) // 2 - 1:
                 base = self.tie(ROW_X, right, base, "vdd")
@@ -299,22 +317,22 @@ class Core:
     # Metal2 bars above the block, and pout crosses no other wire.
     def output(self, x, y, switch_y, bars, tie_top):
         island = PMOS_L + 2 * DIFF_END
-        right = x + FINGER_PITCH + island
+        right = x + PMOS_PITCH + island
         for number in range(OUTPUT_ROWS):
             for column, nets in enumerate(OUTPUT):
-                self.finger(x + column * FINGER_PITCH, y + number * OUTPUT_PITCH, PMOS_W, PMOS_L, nets)
+                self.finger(x + column * PMOS_PITCH, y + number * OUTPUT_PITCH, PMOS_W, PMOS_L, nets)
         top = y + (OUTPUT_ROWS - 1) * OUTPUT_PITCH + PMOS_W
         self.box(PSD, x - 0.3, y - HEAD - 0.1, right + 0.3, top + 0.4)
 
         # pout strap, then one strip down to the switch's drain
-        pout_x = x + (island + FINGER_PITCH) / 2
-        self.box(METAL1, x + island - 0.23, y, x + FINGER_PITCH + 0.23, top)
+        pout_x = x + (island + PMOS_PITCH) / 2
+        self.box(METAL1, x + island - 0.23, y, x + PMOS_PITCH + 0.23, top)
         self.box(METAL1, pout_x - 0.08, switch_y, pout_x + 0.08, y + 0.1)
 
         # sources and gates up to their bars
         gate_bottom = y - HEAD_CONT - CONT_SIZE / 2 - 0.13
         straps = [("p5", x + 0.15, y, 0.08), ("p5", right - 0.15, y, 0.08)]
-        straps += [("vcasp", x + column * FINGER_PITCH + island / 2, gate_bottom, 0.13) for column in (0, 1)]
+        straps += [("vcasp", x + column * PMOS_PITCH + island / 2, gate_bottom, 0.13) for column in (0, 1)]
         for net, sx, bottom, half in straps:
             self.box(METAL1, sx - half, bottom, sx + half, bars[net])
             self.via([(VIA1, None)], sx, bars[net])
@@ -385,22 +403,28 @@ class Core:
 
 def build():
     core = Core()
-    nmos_right = ROW_X + 9 * FINGER_PITCH + NMOS_L + 2 * DIFF_END
+    nmos_right = ROW_X + 9 * NMOS_PITCH + NMOS_L + 2 * DIFF_END
     output_x = array_right(CASCODE_ROWS) + 2 * WELL_MARGIN + TIE_GAP + TIE_WIDTH
-    pout_x = output_x + (PMOS_L + 2 * DIFF_END + FINGER_PITCH) / 2
+    output_right = output_x + PMOS_PITCH + PMOS_L + 2 * DIFF_END
+    pout_x = output_x + (PMOS_L + 2 * DIFF_END + PMOS_PITCH) / 2
     switch_x = pout_x - 0.15
-    cap_x = nmos_right + 3.0
 
     # NMOS pair over one channel, substrate ties below and above
     base = core.tie(ROW_X, nmos_right, 0.0, "vss")
     fingers = [PAIR[letter] if column < 5 else PAIR[letter][::-1]
                for column, letter in enumerate(NMOS_ROW.split())]
-    _, top = core.row(ROW_X, base, NMOS_W, NMOS_L, fingers, NMOS_TRACKS)
+    widths = [PAIR_W[letter] for letter in NMOS_ROW.split()]
+    _, top = core.row(ROW_X, base, widths, NMOS_L, fingers, NMOS_TRACKS, NMOS_PITCH)
     tie_x = array_right(CASCODE_ROWS) + WELL_MARGIN + TIE_GAP
     nmos_top = core.tie(ROW_X, tie_x + TIE_WIDTH, top, "vss")
 
+    # The capacitor sits above the pair's row, under the switches, so that
+    # its plates cover none of the pair's tracks.
+    cap_x = switch_x - 1.0
+    cap_y = nmos_top + 1.0
+
     # Switches over their own channel just above the capacitor
-    switch_base = base + CAP_SIDE + 1.3
+    switch_base = cap_y + CAP_SIDE + 1.3
     level = core.levels(switch_base, SWITCH_TRACKS)
     top_stack = (switch_x + 2 * STACK_STEP, level["cap"])
     bottom_stack = (switch_x + 3 * STACK_STEP, level["cap_b"])
@@ -409,7 +433,7 @@ def build():
     gate_x = switch_x + DIFF_END + SWITCH_L / 2
     core.label("sel_h", METAL2, gate_x, level["sel_h"])
     core.label("rst_h", METAL2, gate_x + SWITCH_PITCH, level["rst_h"])
-    core.capacitor(cap_x, base, top_stack, bottom_stack)
+    core.capacitor(cap_x, cap_y, top_stack, bottom_stack)
 
     # The switches sit over 20 um from the pair's ties (LU.b, section 7.2), so
     # a substrate tie climbs from the upper one beside the capacitor and ends
@@ -428,11 +452,12 @@ def build():
     core.output(output_x, output_y, switch_y, bars, mirror_start + WELL_MARGIN + 0.6)
     core.box(NWELL, ROW_X - WELL_MARGIN, cascode_top - 0.1, output_x, mirror_start + 0.1)
 
-    top = core.array(mirror_start, MIRROR_ROWS, MIRROR, MIRROR_TRACKS)
+    tie_reach = output_right + TIE_GAP + TIE_WIDTH
+    top = core.array(mirror_start, MIRROR_ROWS, MIRROR, MIRROR_TRACKS, tie_reach, bus="gp")
     core.trunks()
 
     # Every device is a thick-oxide one, so one ThickGateOx box covers them all
-    right = max(array_right(MIRROR_ROWS), cap_x + CAP_SIDE)
+    right = max(array_right(MIRROR_ROWS), tie_reach, cap_x + CAP_SIDE, nmos_right)
     core.box(THICK_OXIDE, ROW_X - 1.0, -1.0, right + 1.0, top)
     return core.cell
 

@@ -29,8 +29,10 @@ PARAMETER_FILE = "model_parameters.json"
 
 # Closed-loop sweeps run down from the top current, so that every point
 # starts from a running loop: a cold operating point at a few nA can settle
-# on the loop's zero-current state.
-BIAS_SWEEP = (220e-9, 1e-9, -1e-9)
+# on the loop's zero-current state. The sweep stops at the lowest input
+# current, because at 1 nA junction leakage at 85 C alone is a tenth of the
+# carried current and fails the dead-loop check of a running loop.
+BIAS_SWEEP = (220e-9, 2e-9, -1e-9)
 MIRROR_SWEEP = (220e-9, 5e-9, -5e-9)
 MIRROR_CURRENTS = (5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 150e-9, 220e-9)
 MIRROR_LEVELS = tuple(round(0.1 * step, 1) for step in range(15))

@@ -27,10 +27,11 @@ Xunit_a   unit_a    ibias_a    vdd_a  vdd_a  sg13_hv_pmos  w=4u   l=4u  ng=1
 Xbuf_a    mid_a     ibias_a    vdd_a  vdd_a  sg13_hv_pmos  w=32u  l=4u  ng=8
 
 * stand-ins for the cascode gates of the core and, through pd_clamp, its mirror gates
-* MP3, MP4 and MP6 are 88 unit fingers, about 1,500 um2 of gate on vcasp.
-Ccas_a    vcasp_a   vdd_a      3.2p
-Cgp_a     gp_rep_a  vdd_a      3p
-Cgn_a     gn_rep_a  0          1p
+* MP3, MP4 and MP6 are 86 unit fingers, about 220 um2 of gate on vcasp, and
+* the drawn core adds about 0.14 pF of wiring on each of vcasp and gp.
+Ccas_a    vcasp_a   vdd_a      0.6p
+Cgp_a     gp_rep_a  vdd_a      0.6p
+Cgn_a     gn_rep_a  0          0.35p
 
 * ---------------------------------------------------------------------------
 * Supply ramp with pd_h low (instance c)
@@ -44,9 +45,9 @@ Emid_c    mid_c     0          vdd_c  0  0.5
 Vunit_c   unit_c    mid_c      0
 Xunit_c   unit_c    ibias_c    vdd_c  vdd_c  sg13_hv_pmos  w=4u   l=4u  ng=1
 Xbuf_c    mid_c     ibias_c    vdd_c  vdd_c  sg13_hv_pmos  w=32u  l=4u  ng=8
-Ccas_c    vcasp_c   vdd_c      3.2p
-Cgp_c     gp_rep_c  vdd_c      3p
-Cgn_c     gn_rep_c  0          1p
+Ccas_c    vcasp_c   vdd_c      0.6p
+Cgp_c     gp_rep_c  vdd_c      0.6p
+Cgn_c     gn_rep_c  0          0.35p
 
 * ---------------------------------------------------------------------------
 * Operating point against stand-ins of the core (instance b)
@@ -57,16 +58,16 @@ Vpdhb_b   pd_hb_b   0          {vdd}
 Xb        vdd_b 0 pd_h_b pd_hb_b ibias_b vcasp_b gn_rep_b gp_rep_b bias_ref
 
 * MP1 and MP3 at the two ends of the photocurrent range
-Xmp1_lo   p1_lo     gp_lo      vdd_b  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
-Xmp3_lo   gp_lo     vcasp_b    p1_lo  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
+Xmp1_lo   p1_lo     gp_lo      vdd_b  vdd_b  sg13_hv_pmos  w=51u  l=1.5u ng=30
+Xmp3_lo   gp_lo     vcasp_b    p1_lo  vdd_b  sg13_hv_pmos  w=51u  l=1.5u ng=30
 Isink_lo  gp_lo     0          5n
-Xmp1_hi   p1_hi     gp_hi      vdd_b  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
-Xmp3_hi   gp_hi     vcasp_b    p1_hi  vdd_b  sg13_hv_pmos  w=51u  l=10u  ng=30
+Xmp1_hi   p1_hi     gp_hi      vdd_b  vdd_b  sg13_hv_pmos  w=51u  l=1.5u ng=30
+Xmp3_hi   gp_hi     vcasp_b    p1_hi  vdd_b  sg13_hv_pmos  w=51u  l=1.5u ng=30
 Isink_hi  gp_hi     0          220n
 
-* MN2 at 5 nA, A = 0.95
-Xmn2      gn_st     gn_st      0      0      sg13_hv_nmos  w=40u  l=10u  ng=4
-Isrc_n    0         gn_st      4.75n
+* MN2 at 5 nA, A = 26/30
+Xmn2      gn_st     gn_st      0      0      sg13_hv_nmos  w=10u  l=10u  ng=4
+Isrc_n    0         gn_st      4.33n
 
 * The reference has a second, zero-current solution, so the operating point
 * is pointed at the running one.
@@ -85,7 +86,7 @@ let running            = (vdd_v - v(ibias_b)) gt 0.5
 * 5 nA stand-ins unsettled, so every stand-in current is checked.
 let i_lo               = abs(@n.xmp1_lo.nsg13_hv_pmos[ids])/5n - 1
 let i_hi               = abs(@n.xmp1_hi.nsg13_hv_pmos[ids])/220n - 1
-let i_n                = abs(@n.xmn2.nsg13_hv_nmos[ids])/4.75n - 1
+let i_n                = abs(@n.xmn2.nsg13_hv_nmos[ids])/4.33n - 1
 let settled            = (abs(i_lo) lt 0.01) and (abs(i_hi) lt 0.01) and (abs(i_n) lt 0.01)
 
 let sd1_lo             = vdd_v - v(p1_lo)

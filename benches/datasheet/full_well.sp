@@ -10,7 +10,7 @@ Vdd   vdd        0  {vdd}
 Vlog  vdd_logic  0  {vdd_logic}
 
 * controls
-Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -33,12 +33,12 @@ save v(out) v(rst) v(sel) i(vcapb) v(xdut.cap) v(xdut.pd_h) v(xdut.pre_h)
 * one frame from sleep per current, one record each
 foreach current 5 100 220 260 300 350 400 450 500
   alter idet dc = {$current}n
-  tran 20n 190u
+  tran 20n 71u
   let iph = 0 * time + @idet[dc]
 
   * A record is written only where the level shifters have released pd and
   * pre by the end of the frame, so a frame stuck in sleep or wake gives none.
-  let ending = time ge 180u
+  let ending = time ge 62u
   let pd_end = mean(v(xdut.pd_h) * ending) / mean(ending)
   let pre_end = mean(v(xdut.pre_h) * ending) / mean(ending)
   if (pd_end lt 0.3) and (pre_end lt 0.3)

@@ -13,8 +13,8 @@ Vlog  vdd_logic  0  {vdd_logic}
 * Frame from sleep
 * ---------------------------------------------------------------------------
 
-* controls, rst falls at 180 us
-Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog={vdd_logic}
+* controls, rst falls at 61 us
+Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog={vdd_logic}
 
 * channel, mirrored current returns through the charge probe in reset
 Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
@@ -66,7 +66,7 @@ save v(det) i(vin) i(vcapb) v(det2) i(vin2) i(vcapb2) v(xdut.pd_h) v(xdut.pre_h)
 foreach current 10 100
   alterparam iph = {$current}n
   reset
-  tran 50n 180u
+  tran 50n 61u
   let iph = {$current}n
   let iin = i(vin)
   let imirror = i(vcapb)
@@ -77,7 +77,7 @@ foreach current 10 100
   wrdata low_shunt_{$current}na.dat iin imirror vdet iin_settled imirror_settled vdet_settled
 
   * last 10 us of reset, against the settled copy
-  let window = (time ge 170u) and (time le 180u)
+  let window = (time ge 51u) and (time le 61u)
   let iin_end = mean(iin * window) / mean(window)
   let imirror_end = mean(imirror * window) / mean(window)
   let vdet_end = mean(vdet * window) / mean(window)

@@ -9,7 +9,7 @@
 * Times are from the start of the transient.
 
 .subckt frame_ctrl pd pre rst sel
-+ tsleep=5u twake=25u treset=150u tint=8u tsample=2u vlog=1.2
++ tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog=1.2
 
 .param tedge = 1n
 .param t1 = 'tsleep'

@@ -20,7 +20,7 @@ module channel_model #(
     // --------------------------------------------------------------------------
 
     localparam real WAKE_NS   = 25000.0;
-    localparam real SETTLE_NS = 150000.0;
+    localparam real SETTLE_NS = 31000.0;
     localparam real BUFFER_NS = 1900.0;
 
     // --------------------------------------------------------------------------
@@ -94,7 +94,7 @@ module channel_model #(
             if (pd || pre || !sel)
                 violation("rst fell outside the settled, selected loop");
             else if ($realtime - pre_fall_time < SETTLE_NS)
-                violation($sformatf("rst fell %0.1f us after pre, less than 150 us",
+                violation($sformatf("rst fell %0.1f us after pre, less than 31 us",
                                     ($realtime - pre_fall_time) / 1000.0));
             integrating    = 1'b1;
             integrate_time = $realtime;

@@ -8,7 +8,7 @@ module reset_tb;
 
     localparam int PERIOD           = 100;
     localparam int WAKE_CYCLES      = 250;
-    localparam int RESET_CYCLES     = 1500;
+    localparam int RESET_CYCLES     = 310;
     localparam int INTEGRATE_CYCLES = 80;
     localparam int SAMPLE_CYCLES    = 20;
 
@@ -128,7 +128,7 @@ module reset_tb;
         // reset in each phase of a frame
         enter_phase("wake", 100, 4'b0111);
         reset_with_unknowns("wake");
-        enter_phase("reset", WAKE_CYCLES + 600, 4'b0011);
+        enter_phase("reset", WAKE_CYCLES + RESET_CYCLES / 2, 4'b0011);
         reset_with_unknowns("reset");
         enter_phase("integrate", WAKE_CYCLES + RESET_CYCLES + 30, 4'b0001);
         reset_with_unknowns("integrate");

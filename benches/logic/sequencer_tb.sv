@@ -12,7 +12,7 @@ module sequencer_tb;
 
     localparam int  PERIOD           = 100;
     localparam int  WAKE_CYCLES      = 250;
-    localparam int  RESET_CYCLES     = 1500;
+    localparam int  RESET_CYCLES     = 310;
     localparam int  INTEGRATE_CYCLES = 80;
     localparam int  SAMPLE_CYCLES    = 20;
     localparam int  FRAME_CYCLES     = WAKE_CYCLES + RESET_CYCLES + INTEGRATE_CYCLES + SAMPLE_CYCLES;
@@ -335,7 +335,7 @@ module sequencer_tb;
             string name;
             case (phase)
                 0:       begin offset = 100;                                name = "start in wake";      end
-                1:       begin offset = WAKE_CYCLES + 700;                  name = "start in reset";     end
+                1:       begin offset = WAKE_CYCLES + RESET_CYCLES / 2;     name = "start in reset";     end
                 2:       begin offset = WAKE_CYCLES + RESET_CYCLES + 40;    name = "start in integrate"; end
                 default: begin offset = FRAME_CYCLES - SAMPLE_CYCLES + 8;   name = "start in sample";    end
             endcase
@@ -390,7 +390,7 @@ module sequencer_tb;
         // rst_n in each phase
         abort_frame("rst_n in sleep", -1);
         abort_frame("rst_n in wake", 120);
-        abort_frame("rst_n in reset", WAKE_CYCLES + 900);
+        abort_frame("rst_n in reset", WAKE_CYCLES + RESET_CYCLES / 2 + 50);
         abort_frame("rst_n in integrate", WAKE_CYCLES + RESET_CYCLES + 50);
         abort_frame("rst_n in sample", FRAME_CYCLES - SAMPLE_CYCLES + 10);
         abort_frame("rst_n in the strobe cycle", FRAME_CYCLES - 1);
