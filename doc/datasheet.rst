@@ -55,8 +55,9 @@ The blocks are listed in the following table.
      - Function
    * - cmi_core
      - cells/cmi_core.spice, drawn by scripts/layout_core.py
-     - NMOS pair MN1 and MN2 (40 um by 10 um), cascode mirror MP1 to MP6 of
-       one 1.7 um by 10 um PMOS finger (A = 28/30, output copy N = 1),
+     - NMOS pair MN1 and MN2 (11 um and 10 um by 10 um), cascode mirror
+       MP1 to MP6 of one 1.7 um by 1.5 um PMOS finger (A = 26/30, output
+       copy N = 1),
        select and reset switches, Cint (cap_cmim, 31.56 um square)
    * - pd_clamp
      - cells/pd_clamp.spice
@@ -515,19 +516,19 @@ well is known to that resolution.
      - Full-well charge
    * - typical
      - 400 nA
-     - 0.055 %
+     - 0.060 %
      - 1.92e7 e-
    * - slow
      - 400 nA
-     - 0.058 %
+     - 0.057 %
      - 1.92e7 e-
    * - fast
      - 450 nA
-     - 0.13 %
-     - 2.16e7 e-
+     - 0.12 %
+     - 2.17e7 e-
 
-At the next current the INL is 0.61 % (typical, 450 nA), 5.7 % (slow,
-450 nA) and 4.5 % (fast, 500 nA), as the output copy and the follower run
+At the next current the INL is 0.62 % (typical, 450 nA), 5.5 % (slow,
+450 nA) and 4.7 % (fast, 500 nA), as the output copy and the follower run
 out of headroom.
 
 7.2 Loop settling against current
@@ -589,13 +590,14 @@ sequencer releases rst 31 us after it.
 7.4 Low-shunt detector
 ~~~~~~~~~~~~~~~~~~~~~~
 
-With a 250 kOhm shunt the designed bias of about -1.3 mV drives several
-nanoamperes through the shunt, so the injection efficiency falls at low
-current (design review, R13). The table below gives the efficiency at the
-end of the 150 us reset of a frame from sleep, and the settled value from a
-channel held in reset, on transistors, with the model's settled value
-beside it (section 8). At 10 nA the loop does not settle within the reset
-at any corner. At 100 nA it does.
+With a 250 kOhm shunt every 0.25 mV of detector bias drives 1 nA through
+the shunt, so the injection efficiency at low current follows the bias
+(design review, R13). The table below gives the efficiency at the end of
+the 31 us reset of a frame from sleep, and the settled value from a channel
+held in reset, on transistors, with the model's settled values beside them
+(section 8). At 10 nA the loop does not settle within the reset at any
+corner. At 100 nA it does. An efficiency above 100 % means that the bias is
+positive, so the shunt adds to the current that enters the input.
 
 .. list-table::
    :header-rows: 1
@@ -609,32 +611,34 @@ at any corner. At 100 nA it does.
      - 100 nA, model
      - det at 100 nA
    * - typical
-     - 48.3 %
-     - 51.1 %
-     - 51.1 %
-     - 94.7 %
-     - 51.1 %0
-     - -1.33 mV
+     - 49.5 %
+     - 89.2 %
+     - 89.2 %
+     - 98.8 %
+     - 98.8 %
+     - -0.30 mV
    * - slow
-     - 38.8 %
-     - 53.9 %
-     - 53.9 %
-     - 95.0 %
-     - 53.9 %0
-     - -1.24 mV
+     - 40.1 %
+     - 88.3 %
+     - 88.3 %
+     - 98.6 %
+     - 98.6 %
+     - -0.35 mV
    * - fast
-     - 65.2 %
-     - 67.9 %
      - 68.4 %
-     - 95.1 %
-     - 68.4 %0
-     - -1.22 mV
+     - 109.9 %
+     - 110.2 %
+     - 100.3 %
+     - 100.3 %
+     - +0.07 mV
 
 7.5 Detector bias against current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A sweep of the photocurrent from 5 to 200 nA with no mismatch gives the
 detector bias below. The bias rows of section 6 add the mismatch samples.
+At the fast corner junction leakage at 85 C lifts the 5 nA point by about
+0.45 mV above the trend of the higher currents.
 
 .. list-table::
    :header-rows: 1
@@ -645,17 +649,17 @@ detector bias below. The bias rows of section 6 add the mismatch samples.
      - 100 nA
      - 200 nA
    * - typical
-     - -1.22 mV
-     - -1.33 mV
-     - -1.41 mV
+     - -0.26 mV
+     - -0.30 mV
+     - -0.41 mV
    * - slow
-     - -1.15 mV
-     - -1.24 mV
-     - -1.34 mV
+     - -0.30 mV
+     - -0.36 mV
+     - -0.51 mV
    * - fast
-     - -0.68 mV
-     - -1.23 mV
-     - -1.31 mV
+     - +0.52 mV
+     - +0.07 mV
+     - +0.00 mV
 
 8. Model
 --------
@@ -673,7 +677,9 @@ resistance. The transimpedance is
 with N and g_buf taken over the ramp and Q_sw the switch charge. The bench
 then runs its own whole-channel frame at 100 nA under the sequencer and
 compares the two. The table below gives the parameters and the agreement
-from the model bench of the sign-off run named in section 6.
+from ``make model-records`` at each corner on 2026-12-22, which runs the
+same model bench as the sign-off run named in section 6 and gave the same
+errors.
 
 .. list-table::
    :header-rows: 1
@@ -684,61 +690,61 @@ from the model bench of the sign-off run named in section 6.
      - slow
      - fast
    * - output copy ratio N at 100 nA
-     - 1.0036
-     - 1.0007
-     - 1.0139
+     - 1.0047
+     - 1.0009
+     - 1.0177
    * - T_int
      - 7.9988 us
      - 7.9987 us
      - 7.9992 us
    * - switch charge Q_sw
-     - -3.23 fC
-     - -2.78 fC
-     - -3.73 fC
+     - -3.35 fC
+     - -2.89 fC
+     - -3.85 fC
    * - follower gain g_buf
      - 0.9989
      - 0.9990
      - 0.9987
    * - C_int
-     - 1.503 pF
+     - 1.502 pF
      - 1.652 pF
      - 1.353 pF
    * - C_par
-     - 64.5 fF
-     - 65.4 fF
-     - 63.8 fF
+     - 65.5 fF
+     - 66.4 fF
+     - 64.8 fF
    * - loop gain A at 10 nA
-     - 0.938
-     - 0.934
-     - 0.948
+     - 0.872
+     - 0.868
+     - 0.884
    * - input resistance at 10 nA
-     - 4.0 kOhm
-     - 2.2 kOhm
-     - 35.7 kOhm
+     - 0.8 kOhm
+     - -1.1 kOhm
+     - 38.6 kOhm
    * - detector bias at 10 nA
-     - -1.24 mV
-     - -1.16 mV
-     - -0.91 mV
+     - -0.27 mV
+     - -0.29 mV
+     - +0.27 mV
    * - injection efficiency, 10 nA, 20 MOhm
-     - 99.38 %
-     - 99.42 %
-     - 99.54 %
+     - 99.86 %
+     - 99.85 %
+     - 100.14 %
    * - INL, 5 to 220 nA
-     - 0.021 %
-     - 0.005 %
-     - 0.067 %
+     - 0.028 %
+     - 0.007 %
+     - 0.080 %
    * - Z, model
-     - 5.0966 MOhm
-     - 4.6407 MOhm
-     - 5.6892 MOhm
+     - 5.0985 MOhm
+     - 4.6389 MOhm
+     - 5.7058 MOhm
    * - Z, frame on transistors
-     - 5.0956 MOhm
-     - 4.6498 MOhm
-     - 5.6879 MOhm
+     - 5.0999 MOhm
+     - 4.6500 MOhm
+     - 5.7079 MOhm
    * - model error
-     - +0.02 %
-     - -0.19 %
-     - +0.02 %
+     - -0.03 %
+     - -0.24 %
+     - -0.04 %
 
 The noise budget at 5 nA and 85 C is an estimate from .noise, because
 ngspice has no periodic noise analysis. The output is read as rst falls and
@@ -759,24 +765,24 @@ terms below come from ``make model-records`` on 2026-12-22.
      - fast
      - Kept
    * - mirror, integrated over T_int
-     - 670 e-
-     - 660 e-
-     - 682 e-
+     - 681 e-
+     - 683 e-
+     - 686 e-
      - yes
    * - follower, two-sample weighted
      - 1,339 e-
      - 1,481 e-
-     - 1,199 e-
+     - 1,200 e-
      - yes
    * - kTC of the cap node
-     - 549 e-
+     - 550 e-
      - 575 e-
      - 523 e-
      - no, cancelled
    * - two-sample total
-     - 1,497 e-
-     - 1,621 e-
-     - 1,380 e-
+     - 1,502 e-
+     - 1,631 e-
+     - 1,382 e-
      -
 
 The corner names the process, supply, resistor and capacitor corner of the
@@ -793,9 +799,10 @@ end-point line at 216 currents from 5 to 220 nA, the noise terms, the
 detector bias and the injection efficiency from -20 to 85 C, and the
 low-shunt detector. The temperature record scales the bias and the input
 resistance with absolute temperature from one corner's parameters, which
-is wrong at the hot end and low current (-1.46 mV at 5 nA and 85 C from the
-typical corner's parameters, against -0.68 mV on transistors at the fast
-corner), so it shows trends only.
+is wrong at the hot end and low current (-0.31 mV at 5 nA and 85 C from the
+typical corner's parameters, against +0.52 mV on transistors at the fast
+corner, where junction leakage lifts the 5 nA point), so it shows trends
+only.
 
 9. Curves
 ---------
@@ -805,7 +812,7 @@ The curves below come from the runs named in their titles.
 .. figure:: frame.png
 
    One frame at 100 nA under the sequencer's RTL, typical corner, extracted
-   core (frame bench, 2026-12-22).
+   core (make plots, 2026-12-22).
 
 .. figure:: datasheet_full_well.png
 
@@ -835,22 +842,23 @@ The curves below come from the runs named in their titles.
 
 .. figure:: layout_core.png
 
-   The drawn core: MN1 and MN2 interdigitated with dummies, MP1 to MP6 in
-   common-centroid rows of one unit finger, Cint beside them (make
-   layout-plot).
+   The drawn core: MN1 and MN2 interdigitated with dummies, MP1, MP2 and
+   MP5 in common-centroid rows of one unit finger, MP3 and MP4 in rows of
+   their own, Cint above the pair (make layout-plot).
 
 10. Layout
 ----------
 
 The core (unit cell, select and reset switches, Cint) is drawn by
-scripts/layout_core.py and measures 155.7 um by 140.5 um. It passes DRC and
+scripts/layout_core.py and measures 125.2 um by 160.8 um. It passes DRC and
 LVS in its own sign-off configuration, and its extracted netlist
 (capacitance only) replaces its schematic in every channel bench. The
 floorplan, the finger patterns and the extracted figures are described in
 doc/layout.rst. The sequencer is synthesised and routed by the stock
-OpenROAD flow (``make flow``). Synthesis gives 156 cells (2,351 um2), and
-after the clock tree, timing repair and routing the cells cover 3,391 um2,
-62 % of the core.
+OpenROAD flow (``make flow``). With the 9-bit phase counter of the 310-cycle
+reset, synthesis gives 142 cells (2,165 um2), and after the clock tree,
+timing repair and routing the cells cover 3,157 um2, 60 % of the core (the
+flow run inside the sign-off run of 2026-12-22 named in section 6).
 
 11. Open items
 --------------
@@ -865,17 +873,17 @@ The items below stay open, each listed in signoff/pending.
      - State
    * - wake_det_low
      - missed. At the release of the preset MN1's gate sits at the
-       replica's 5 nA point, so det falls by n UT ln(I / 5 nA) before the
-       loop follows, -124.8 mV at 220 nA and the fast corner against the
-       -50 mV limit of the design's own row. Three attempts are recorded in
-       the design notes, section 5.
+       replica's 5 nA point, so det falls by about n UT ln(I / 5 nA) before
+       the loop follows, -150.3 mV at 220 nA and the fast corner against
+       the -50 mV limit of the design's own row. The narrower pair of the
+       loop-speed sizing, at IC near 1 at 220 nA, deepened it from
+       -124.8 mV. Three attempts are recorded in the design notes,
+       section 5.
    * - cascode_saturation (D7)
-     - at ff and 85 C no single vcasp saturates both MP3 at 5 nA and MP1 at
-       220 nA, and the shortfall is split (-30 and -23 mV at fast). The
-       mirror ratio moves by less than 0.3 % at 220 nA.
+     - at ff and 85 C MP1 and MP3 share one source-gate voltage of MP1 at
+       5 nA, 20 to 22 mV less than their two saturation voltages, so no
+       cascode bias saturates both (design notes, section 8). vcasp keeps
+       MP1 within 3.4 mV of saturation at 220 nA and leaves MP3 in triode
+       at 5 nA, where the output copy moves by about 0.05 %.
    * - read_noise (stretch)
      - missed, gates nothing (section 8).
-   * - startup_held_preset
-     - a listed miss of the start-up bench's own cases: with pre held
-       through the frame at 5 nA it still prints loop_vdet_mv, because the
-       held replica carries 4.75 nA and the clamp pins det at 0 V.

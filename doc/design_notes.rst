@@ -338,8 +338,8 @@ added as capacitors, then on the extracted core. Three sizings were tried.
    * - Mirror unit 1.7 by 1.5 um, same counts and pair (the final sizing)
      - 47.1 us on the extracted core with the earlier vcasp, 44.1 us with
        vcasp re-centred
-     - A at most 0.903 and bias -2.10 to +3.06 mV in 45 samples on the
-       extracted core
+     - A at most 0.903 and bias -2.96 to +1.93 mV in 45 samples on the
+       extracted core, in the sign-off run of section 6 of the datasheet
 
 Each failure met on the way is listed below with its cause and fix.
 
@@ -385,6 +385,13 @@ Each failure met on the way is listed below with its cause and fix.
        probe.
      - The step is judged as the ratio of two currents read while Cint
        integrates, so the share cancels.
+   * - The model bench stopped at the fast corner with "bias: 1.101e-09 A
+       carried for 1e-09 A, so the loop is dead or stuck"
+     - At 1 nA junction leakage at 85 C is a tenth of the carried current,
+       the edge of the bench's 10 % dead-loop window. The model reads no
+       current below 2 nA.
+     - The bias sweep stops at 2 nA, the lowest input current of the
+       model, and keeps its 10 % window.
    * - With the shorter mirror the replica preset gp 71 to 103 mV low
      - The replica was sized for the 10 um unit.
      - The replica's PMOS moved to L = 0.45 um and its NMOS width to
