@@ -11,6 +11,12 @@ no mismatch), with the extracted core in every bench that holds it and the
 frame driven by the sequencer's RTL. Section 2 gives those figures. The
 corners are defined in benches/crossings/crossings.toml.
 
+The crossings were not re-run after the loop-speed sizing (mirror unit
+1.7 by 1.5 um, A = 26/30, 310-cycle reset), so every figure below is from
+the earlier sizing. Of the new design only the replica and vcasp were
+checked at fast_low, fast_wcs, slow_high and slow_bcs, on stand-ins of the
+core while bias_ref was sized (design notes, section 8).
+
 .. list-table::
    :header-rows: 1
 

@@ -288,10 +288,12 @@ Every row of the specification, the design's own wake rows and the core's
 row are listed below with the worst figure over the corners and, where the
 row asks, the 15 fixed-seed mismatch samples of each corner. The figures
 come from one sign-off run, ``make test`` in a fresh clone of commit
-a643336 on 2026-12-22 (``signoff run signoff/core.toml``, then ``signoff
+eea9768 on 2026-12-22 (``signoff run signoff/core.toml``, then ``signoff
 run signoff/channel.toml``). Each channel bench simulates the extracted core
 (capacitance only) with the other blocks as schematics. "RTL controls" marks
-the benches driven by the sequencer's RTL through d_cosim.
+the benches driven by the sequencer's RTL through d_cosim. Where signoff
+names the worst figure of a row with both limits, it is the one nearer to a
+limit.
 
 .. list-table::
    :header-rows: 1
@@ -307,31 +309,31 @@ the benches driven by the sequencer's RTL through d_cosim.
      - at least 1.0e7 e-
      - 1.054e7 e-
      - typical
-     - 1.054e7 to 1.058e7
+     - 1.054e7 to 1.061e7
      - extracted core
    * - integral_nonlinearity
      - at most 0.5 % FS
-     - 0.064 % FS
+     - 0.070 % FS
      - fast
-     - 0.008 to 0.064
+     - 0.013 to 0.070
      - extracted core, RTL controls
    * - detector_bias_high
      - -5 to 5 mV
-     - -1.80 mV
-     - typical, sample 15
-     - -1.80 to +0.42
+     - -2.11 mV
+     - slow, sample 6
+     - -2.11 to +1.93
      - extracted core
    * - detector_bias_low
      - -5 to 5 mV
-     - -2.01 mV
-     - typical, sample 15
-     - -2.01 to -0.19
+     - -2.96 mV
+     - slow, sample 6
+     - -2.96 to +1.60
      - extracted core
    * - injection_efficiency
      - at least 97 %
-     - 99.09 %
-     - typical, sample 15
-     - 99.09 to 100.09
+     - 98.93 %
+     - slow, sample 6
+     - 98.93 to 100.85
      - extracted core
    * - no_latch
      - at most 0
@@ -341,27 +343,27 @@ the benches driven by the sequencer's RTL through d_cosim.
      - extracted core
    * - loop_gain
      - at most 0.99
-     - 0.956
-     - fast, sample 8
-     - 0.928 to 0.956
+     - 0.903
+     - fast, sample 1
+     - 0.817 to 0.903
      - extracted core
    * - reference_startup
      - at most 20 us
-     - 1.95 us
+     - 1.97 us
      - slow
-     - 1.80 to 1.95
+     - 1.81 to 1.97
      - extracted core
    * - loop_startup
      - -5 to 5 mV
-     - -1.24 mV
-     - typical
-     - -1.24 to -0.43
+     - +0.76 mV
+     - fast
+     - -0.31 to +0.76
      - extracted core
    * - wake_time
      - at most 50 us
-     - 36.9 us
+     - 27.6 us
      - fast
-     - 33.7 to 36.9
+     - 27.0 to 27.6
      - extracted core
    * - powerdown_current
      - at most 100 nA
@@ -377,7 +379,7 @@ the benches driven by the sequencer's RTL through d_cosim.
      - extracted core
    * - function_typical
      - 4.8 to 5.87 MOhm
-     - 5.096 MOhm
+     - 5.100 MOhm
      - typical (only corner)
      - 
      - extracted core, RTL controls
@@ -385,19 +387,19 @@ the benches driven by the sequencer's RTL through d_cosim.
      - 4.27 to 6.4 MOhm
      - 4.650 MOhm
      - slow
-     - 4.650 to 5.688
+     - 4.650 to 5.708
      - extracted core, RTL controls
    * - model_agreement
      - at most 2 %
-     - 0.19 %
+     - 0.24 %
      - slow
-     - 0.019 to 0.19
+     - 0.027 to 0.24
      - model against the extracted core
    * - read_noise (stretch)
      - at most 1,000 e- rms
-     - 1,230 e- rms, missed
+     - 1,283 e- rms, missed
      - slow at 85 C
-     - 1,077 to 1,230
+     - 1,137 to 1,283
      - estimate from .noise, extracted core
    * - sequencer_failures
      - at most 0
@@ -437,32 +439,36 @@ the benches driven by the sequencer's RTL through d_cosim.
      - routed sequencer, OpenROAD
    * - wake_det_high (own row)
      - -50 to 50 mV
-     - +36.4 mV
-     - fast, in the dark
-     - +24.1 to +36.4
+     - +34.6 mV
+     - fast
+     - +21.8 to +34.6
      - extracted core
    * - wake_det_low (own row)
      - -50 to 50 mV
-     - -124.8 mV, missed
-     - fast, 220 nA
-     - -124.8 to -102.5
+     - -150.3 mV, missed
+     - fast
+     - -150.3 to -132.4
      - extracted core
    * - core_loop_gain (core)
      - at most 0.99
-     - 0.950
-     - typical, sample 12
-     - 0.929 to 0.950
+     - 0.905
+     - fast, sample 2
+     - 0.830 to 0.905
      - extracted core alone
 
 The core passes DRC and LVS, and its verdict is SIGNOFF PASS. The channel's
 verdict is SIGNOFF OPEN, because wake_det_low is missed (section 11). All
-six planted faults were caught: the follower's bulk tied to vdd and a
-retyped MIM side (function_typical), the preset never released (wake_time),
-an off-by-one in the integrate count (sequencer_failures), and in the core's
-own configuration a finger moved to MP2 and a copied mirror ratio (LVS).
+eight planted faults were caught: the follower's bulk tied to vdd and a
+retyped MIM side (function_typical), the preset never released (wake_time
+and, through the injection bench, injection_efficiency), the wake clamp's
+gate swapped to pre_hb (loop_startup), an off-by-one in the integrate count
+(sequencer_failures), and in the core's own configuration a finger moved to
+MP2 and a copied mirror ratio (LVS).
 
 The spread of the loop gain A over the 15 mismatch samples of each corner
-is given below (loop bench, same run).
+is given below (loop bench, same run). A = 26/30 keeps every sample more
+than 0.07 below the limit, because the short mirror unit has a sigma(A) of
+1.7 to 2.3 %.
 
 .. list-table::
    :header-rows: 1
@@ -473,21 +479,21 @@ is given below (loop bench, same run).
      - Highest A
      - Mean and standard deviation
    * - typical
-     - 0.930
-     - 0.947
-     - 0.937, 0.005
+     - 0.826
+     - 0.894
+     - 0.876, 0.021
    * - slow
-     - 0.928
-     - 0.945
-     - 0.934, 0.005
+     - 0.817
+     - 0.894
+     - 0.872, 0.023
    * - fast
-     - 0.942
-     - 0.956
-     - 0.948, 0.004
+     - 0.846
+     - 0.903
+     - 0.887, 0.017
 
 The power bench reads the supply current in two sleeps, one before a frame
 and one after it. At the fast corner (85 C) it is 5.33 nA before the frame
-and 5.27 nA after it, and at typical 0.074 and 0.047 nA.
+and 5.32 nA after it, and at typical 0.074 and 0.083 nA.
 
 7. Characteristics
 ------------------
@@ -788,9 +794,12 @@ terms below come from ``make model-records`` on 2026-12-22.
 The corner names the process, supply, resistor and capacitor corner of the
 parameters, and every term is evaluated at 85 C.
 
-The read_noise row of section 6 comes from the noise bench, which adds the
-full kTC term and the follower's noise integrated from 1 Hz, so it does not
-describe the two-sample readout. Both estimates exceed the stretch limit of
+The sequencer strobes once per frame, at the end of the sample phase, so
+the two-sample estimate assumes a reset-level read at the fall of rst that
+the channel does not take. A readout that keeps the single strobe carries
+the kTC term as well. The read_noise row of section 6 comes from the noise
+bench, which adds the full kTC term and the follower's noise integrated
+from 1 Hz, so it does not describe the two-sample readout. Both estimates exceed the stretch limit of
 1,000 electrons, and the follower's noise is the largest term of both.
 
 The model's long records are written by ``make model-records`` from the

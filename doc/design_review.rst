@@ -430,8 +430,10 @@ extracted core unless the table says otherwise.
        the model's two-sample noise describes a reset-level sample that
        the sequencer does not take.
      - low
-     - The stray "0" is removed. The noise remark stands in the datasheet
-       (section 8), where the model's estimate is marked as an estimate.
+     - The stray "0" is gone from the re-run table. Section 8 of the
+       datasheet now says that the sequencer strobes once, so the
+       two-sample estimate assumes a reset-level read that the channel
+       does not take, and a single-strobe readout carries the kTC term.
      - datasheet
    * - G1
      - A fourfold shrink alone still misses 50 us at the fast corner once

@@ -42,65 +42,74 @@ long records. doc/datasheet.rst is the datasheet.
 | sequencer | rtl/sequencer.sv, rtl/clock_gate.sv | clk rst_n start pd pre rst sel sample busy |
 
 A frame runs sleep, wake (250 cycles, replica preset, det held), reset
-(1500 cycles), integrate (80 cycles) and sample (20 cycles, strobe in the
-last) of the 10 MHz clock. The frame and linearity benches take their
+(310 cycles), integrate (80 cycles) and sample (20 cycles, strobe in the
+last) of the 10 MHz clock, 66.2 us from start to the sample strobe. The frame and linearity benches take their
 controls from the sequencer's RTL, the other channel benches from a fixed
 bench sequence of the same phase lengths (benches/lib/frame_ctrl.sp).
 
 ## Results
 
 The table follows the datasheet (doc/datasheet.rst, section 6). Every figure
-comes from one run of `make test` on 2026-12-22, the fresh-clone CI run of
-commit a643336 (`signoff run signoff/core.toml`, then `signoff run
-signoff/channel.toml`). Every channel bench simulates the extracted core
-(capacitance only) with the other blocks as schematics, so the source is
-given as "extracted core". The frame and linearity benches take their
-controls from the sequencer's RTL. Corners are typical (tt, 3.3 V, 27 C),
-slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs
-passives). Rows with samples ran 15 fixed-seed mismatch samples at each
-corner, and the worst sample is given.
+comes from one run of `make test` on 2026-12-22, the fresh-clone CI run of commit eea9768 (`signoff run
+signoff/core.toml`, then `signoff run signoff/channel.toml`). Every channel
+bench simulates the extracted core (capacitance only) with the other blocks
+as schematics, so the source is given as "extracted core". The frame and
+linearity benches take their controls from the sequencer's RTL. Corners are
+typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast
+(ff, 3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed
+mismatch samples at each corner, and the worst sample is given.
 
 | Row | Limit | Worst figure | Where | Status, source |
 |---|---|---|---|---|
 | charge_capacity | at least 1.0e7 e- | 1.054e7 e- | typical | met, extracted core |
-| integral_nonlinearity | at most 0.5 % FS | 0.064 % FS | fast | met, extracted core |
-| detector_bias_high | -5 to 5 mV | -1.80 mV | typical, sample 15 | met, extracted core |
-| detector_bias_low | -5 to 5 mV | -2.01 mV | typical, sample 15 | met, extracted core |
-| injection_efficiency | at least 97 % | 99.09 % | typical, sample 15 | met, extracted core |
+| integral_nonlinearity | at most 0.5 % FS | 0.070 % FS | fast | met, extracted core |
+| detector_bias_high | -5 to 5 mV | -2.11 mV (+1.93 at fast) | slow, sample 6 | met, extracted core |
+| detector_bias_low | -5 to 5 mV | -2.96 mV (+1.60 at fast) | slow, sample 6 | met, extracted core |
+| injection_efficiency | at least 97 % | 98.93 % | slow, sample 6 | met, extracted core |
 | no_latch | at most 0 | 0 in every sample | all corners | met, extracted core |
-| loop_gain | at most 0.99 | 0.956 | fast, sample 8 | met, extracted core |
-| core_loop_gain | at most 0.99 | 0.950 | typical, sample 12 (the row's only corner) | met, extracted core alone |
-| reference_startup | at most 20 us | 1.95 us | slow | met, extracted core |
-| loop_startup | -5 to 5 mV | -1.24 mV | typical | met, extracted core |
-| wake_time | at most 50 us | 36.9 us | fast | met, extracted core |
+| loop_gain | at most 0.99 | 0.903 | fast, sample 1 | met, extracted core |
+| core_loop_gain | at most 0.99 | 0.905 | fast, sample 2 | met, extracted core alone |
+| reference_startup | at most 20 us | 1.97 us | slow | met, extracted core |
+| loop_startup | -5 to 5 mV | +0.76 mV | fast | met, extracted core |
+| wake_time | at most 50 us | 27.6 us | fast | met, extracted core |
 | powerdown_current | at most 100 nA | 5.33 nA | fast (the only corner of the row) | met, extracted core |
 | active_power | at most 100 uW | 38.7 uW | typical (the only corner of the row) | met, extracted core |
-| function_typical | 4.8 to 5.87 MOhm | 5.096 MOhm | typical | met, extracted core |
-| function_corners | 4.27 to 6.4 MOhm | 4.650 MOhm (5.688 at fast) | slow | met, extracted core |
-| model_agreement | at most 2 % | 0.19 % | slow | met, model against extracted core |
-| read_noise (stretch) | at most 1,000 e- rms | 1,230 e- rms (1,077 at typical) | slow at 85 C | missed, estimate |
+| function_typical | 4.8 to 5.87 MOhm | 5.100 MOhm | typical | met, extracted core |
+| function_corners | 4.27 to 6.4 MOhm | 4.650 MOhm (5.708 at fast) | slow | met, extracted core |
+| model_agreement | at most 2 % | 0.24 % | slow | met, model against extracted core |
+| read_noise (stretch) | at most 1,000 e- rms | 1,283 e- rms (1,137 at fast) | slow at 85 C | missed, estimate |
 | sequencer_failures | at most 0 | 0 | no corner | met, RTL in Icarus |
 | sequencer_checks | at least 50 | 491 | no corner | met, RTL in Icarus |
 | sequencer_reset | at most 0 | 0 | no corner | met, RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 8.93 ns | slow | met, routed sequencer |
 | flow_hold_slack | at least 0 ns | 0.27 ns | fast | met, routed sequencer |
 | flow_violations | at most 0 | 0 | both corners | met, routed sequencer |
-| wake_det_high (own row) | -50 to 50 mV | +36.4 mV | fast, in the dark | met, extracted core |
-| wake_det_low (own row) | -50 to 50 mV | -124.8 mV | fast, 220 nA | missed, extracted core |
+| wake_det_high (own row) | -50 to 50 mV | +34.6 mV | fast | met, extracted core |
+| wake_det_low (own row) | -50 to 50 mV | -150.3 mV | fast | missed, extracted core |
+
+The loop-speed sizing trades matching for speed. Against the sizing before
+it (fresh-clone CI run of commit a643336), A's worst sample fell from 0.956
+to 0.903, the detector bias spread from -2.01 to +0.42 mV to -2.96 to
++1.93 mV, the read-noise estimate rose from 1,077 to 1,230 e- to 1,137 to
+1,283 e-, and wake_det_low moved from -124.8 to -150.3 mV. The half-to-full
+step at 5 nA settles within 1 % in 27.3, 19.5 and 44.1 us at typical, slow
+and fast, against 162.5, 125.4 and 215.5 us before, and the loop is settled
+at 5 nA 40.4 to 50.4 us after the fall of pd (datasheet, sections 7.2 and
+7.3).
 
 The core passes DRC and LVS, and SIGNOFF PASS is its verdict. The channel's
 verdict is SIGNOFF OPEN: every failure is on signoff/pending. wake_det_low
 is missed because at the release of the preset MN1's gate sits at the
-replica's 5 nA point, so det falls by n UT ln(I/5 nA) before the loop
-follows. Three attempts at it are recorded in doc/design_notes.rst. The
-stretch row read_noise gates nothing; the model's two-sample estimate
-(datasheet, section 8) is 1,380 to 1,621 electrons and misses it as well.
-All six planted faults were caught. signoff noted that some operating
-points of the core, loop, frame and linearity benches converged only by
-ngspice's transient fallback. Every figure of those benches lay within its
-row, the loop benches check the carried current of each point, and the
-frame and linearity benches start from 4 us of sleep, which parks det, gn
-and gp at the rails before the first wake.
+replica's 5 nA point, so det falls by about n UT ln(I/5 nA) before the loop
+follows, and more with the narrower pair. Three attempts at it are recorded
+in doc/design_notes.rst. The stretch row read_noise gates nothing, and the
+model's two-sample estimate (datasheet, section 8) misses it as well.
+All eight planted faults were caught, six of the channel and two of the core. signoff noted that some operating points of the loop, frame
+and linearity benches converged only by ngspice's transient fallback. The
+loop benches give that fallback 300 us and judge the held operating points,
+each of which must return under 10 % of the photocurrent through the hold,
+and the frame and linearity benches start from 4 us of sleep, which parks
+det, gn and gp at the rails before the first wake.
 
 ## Tools
 
@@ -131,8 +140,8 @@ make test
 ```
 
 Both were run on fresh clones on 2026-12-22 with an empty HOME: `make
-frame` took 2 min 58 s and printed 5.096 MOhm, and `make test` ran as part
-of the CI run below.
+frame` (commit eea9768) took 1 min 16 s and printed 5.0999 MOhm, and `make
+test` ran as part of the CI run below.
 
 Other targets: `make layout` draws the core into build/gds/cmi_core.gds,
 `make layout-plot` redraws doc/layout_core.png from it, `make bench
@@ -142,20 +151,30 @@ doc/gmid.png from a fresh gm/ID sweep, and
 the specification's ranges (recorded in doc/crossings.rst). `make logic`
 runs the sequencer's testbench and reset test, and `make flow` takes the
 sequencer through the OpenROAD flow. `make datasheet` runs the datasheet's
-transistor-level cases at three corners (about 20 min) and `make
-datasheet-plots` draws their curves. `make model-records CORNER=slow` runs
+transistor-level cases at three corners (6 min with DATASHEET_JOBS=3) and
+`make datasheet-plots` draws their curves. The sizing deck of the loop,
+`signoff sim benches/sizing/sizing.toml settle_5na --corner fast`, runs the
+half-to-full step at 5 nA in seconds, on the schematic with `--schematic`
+and with the drawn core's wiring on gn and gp given by `--at cwgn=...` and
+`--at cwgp=...`. `make model-records CORNER=slow` runs
 the model bench at one corner and writes the model's long records
 (linearity at 216 currents, noise per term, temperature, low shunt).
 
 CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
 `make test` and ends with signoff's verdict. `.ci/run` on a fresh clone of
-commit a643336 with an empty HOME took 25 min 26 s on this 8-core machine,
-package installs included. The longest runs are the linearity bench (seven
-frames under the sequencer, about 19 min a corner) and the power bench
-(about 15 min at typical). The whole run takes an estimated 146 min of CPU
-(77 min measured before the RTL came into the frame and linearity benches,
-plus their longer runs), so a 2-core machine would need roughly 75 min,
-within the 120 min that CI allows. This was estimated, not run.
+commit eea9768 with an empty HOME and a copy of shared/ beside it took
+15 min 34 s on this 8-core machine, package installs included: the core's
+configuration about 1.5 min, the channel's rows 9 min and its faults 5 min.
+Before the loop-speed work it took 37 min. The power, linearity, frame,
+wake and start-up benches were profiled in a sign-off run of the shortened
+frame from their records (time points and largest step): each ran at its
+20 ns largest step in the quiet phases, and the linearity bench spent most
+of its 128,443 points (median step 1.6 ns) on the sequencer's clock edges.
+Nothing was cut but the reset phase, which shortened every frame from 185
+to 66 us; no abstol, current, corner or sample was changed. The longest runs are now the linearity bench (seven frames
+under the sequencer, 501 s at the slowest corner) and the model bench
+(222 s). The runs of that CI add up to 5,326 s, so a 2-core machine would
+need roughly 50 min. This was estimated, not run.
 
 ## Documents
 
@@ -180,6 +199,5 @@ within the 120 min that CI allows. This was estimated, not run.
   from the table that `scripts/gmid.py sweep` makes (`make gmid`)
 - doc/frame.png, one frame at 100 nA under the sequencer's RTL at the
   typical corner on the extracted core, drawn by `scripts/plot_frame.py`
-  from a run of the frame bench on 2026-12-22 (`make plots` makes the
-  same). det leaves the plot at the release of the preset, the missed
+  from a run of `make plots` on 2026-12-22. det leaves the plot at the release of the preset, the missed
   wake_det_low row.
