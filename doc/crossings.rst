@@ -15,7 +15,9 @@ The crossings were not re-run after the loop-speed sizing (mirror unit
 1.7 by 1.5 um, A = 26/30, 310-cycle reset), so every figure below is from
 the earlier sizing. Of the new design only the replica and vcasp were
 checked at fast_low, fast_wcs, slow_high and slow_bcs, on stand-ins of the
-core while bias_ref was sized (design notes, section 8).
+core while bias_ref was sized (design notes, section 8), and the block
+benches of cmi_core and bias_ref, with the 31 us reset and the new
+stand-ins, were run at the typical corner only.
 
 .. list-table::
    :header-rows: 1

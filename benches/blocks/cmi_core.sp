@@ -9,7 +9,7 @@ cmi_core block testbench
 .param vgprep       = 2.8
 .param tsleep       = 5u
 .param twake        = 25u
-.param treset       = 150u
+.param treset       = 31u
 .param tedge        = 1n
 .param t1           = {tsleep}
 .param t2           = {tsleep + twake}
@@ -136,13 +136,13 @@ echo "gain_max = $gain_worst"
 alterparam vgnrep = $gn5
 alterparam vgprep = $gp5
 set tpre = 30e-6
-set tend = 180e-6
+set tend = 61e-6
 
 * bias at the end of reset and supply current in sleep, 5 nA
 alterparam iph = 5n
 reset
 save v(det) i(vdd)
-tran 10n 180u 0 200n
+tran 10n 61u 0 200n
 let last = length(time) - 1
 let loopmv = v(det)[last] * 1000
 echo "loop_vdet_mv = $&loopmv"
@@ -154,7 +154,7 @@ echo "sleep_current_na = $&isleep"
 alterparam iph = 10n
 reset
 save v(det) i(vin) i(vcapb)
-tran 10n 180u 0 200n
+tran 10n 61u 0 200n
 let last = length(time) - 1
 let latch = (abs(v(det)[last]) gt 0.1) or (i(vin)[last] gt 20n) or (i(vcapb)[last] gt 20n) or ($latch_op gt 0)
 echo "latched = $&latch"
@@ -163,7 +163,7 @@ echo "latched = $&latch"
 alterparam iph = 100n
 reset
 save i(vcapb)
-tran 10n 180u 0 200n
+tran 10n 61u 0 200n
 let outside = abs(i(vcapb) - $iout100) gt 0.01 * abs($iout100)
 let tlast = vecmax(outside * time)
 let settle = (tlast - $tpre) * 1e6
@@ -180,21 +180,21 @@ echo "settle_us = $&settle"
 alterparam iph = 220n
 reset
 save v(cap) i(vcapb)
-tran 5n 192u 0 20n
+tran 5n 73u 0 20n
 let charge = integ(i(vcapb))
-let k = mean(time lt 180u) * length(time)
-let x = (180u - time[k-1]) / (time[k] - time[k-1])
+let k = mean(time lt 61u) * length(time)
+let x = (61u - time[k-1]) / (time[k] - time[k-1])
 let q0 = charge[k-1] + x * (charge[k] - charge[k-1])
 let v0 = v(cap)[k-1] + x * (v(cap)[k] - v(cap)[k-1])
-let k = mean(time lt 188u) * length(time)
-let x = (188u - time[k-1]) / (time[k] - time[k-1])
+let k = mean(time lt 69u) * length(time)
+let x = (69u - time[k-1]) / (time[k] - time[k-1])
 let q1 = charge[k-1] + x * (charge[k] - charge[k-1])
 let v1 = v(cap)[k-1] + x * (v(cap)[k] - v(cap)[k-1])
 let electrons = (q1 - q0) / 1.602177e-19
 let swing = v1 - v0
 echo "capacity_e = $&electrons"
 echo "cap_swing_v = $&swing"
-let window = (time gt 180u) and (v(cap) gt 0.05) and (v(cap) lt 1.3)
+let window = (time gt 61u) and (v(cap) gt 0.05) and (v(cap) lt 1.3)
 let reach = vecmax(v(cap))
 if reach gt 1.3
   let imax = vecmax(window * i(vcapb))
