@@ -165,6 +165,8 @@ CI (`.ci/run`) installs what it uses, prints signoff/pending, runs
 commit eea9768 with an empty HOME and a copy of shared/ beside it took
 15 min 34 s on this 8-core machine, package installs included: the core's
 configuration about 1.5 min, the channel's rows 9 min and its faults 5 min.
+A second fresh-clone run, of commit 9feb18a, took 14 min 16 s and gave the
+same figures in every row.
 Before the loop-speed work it took 37 min. The power, linearity, frame,
 wake and start-up benches were profiled in a sign-off run of the shortened
 frame from their records (time points and largest step): each ran at its
