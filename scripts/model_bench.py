@@ -29,14 +29,14 @@ PARAMETER_FILE = "model_parameters.json"
 
 # Closed-loop sweeps run down from the top current, so that every point
 # starts from a running loop: a cold operating point at a few nA can settle
-# on the loop's zero-current state. The sweep stops at the lowest input
+# on the loop's zero-current state. The bias sweep stops at the lowest input
 # current, because at 1 nA junction leakage at 85 C alone is a tenth of the
 # carried current and fails the dead-loop check of a running loop.
-BIAS_SWEEP = (220e-9, 2e-9, -1e-9)
+INPUT_CURRENTS = (2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 220e-9)
+BIAS_SWEEP = (220e-9, min(INPUT_CURRENTS), -1e-9)
 MIRROR_SWEEP = (220e-9, 5e-9, -5e-9)
 MIRROR_CURRENTS = (5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 150e-9, 220e-9)
 MIRROR_LEVELS = tuple(round(0.1 * step, 1) for step in range(15))
-INPUT_CURRENTS = (2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 220e-9)
 LEVEL_SWEEP = (0.0, 1.4, 0.02)
 AC_LEVELS = (0.1, 0.4, 0.7, 1.0, 1.3)
 AC_FREQUENCY = 100e3
