@@ -8,7 +8,7 @@ CONFIG  := signoff/channel.toml
 JOBS    ?= $(shell nproc)
 CORNER  ?= typical
 
-.PHONY: all setup tables gmid plots frame bench crossings datasheet datasheet-plots model-records layout layout-plot logic flow unit test signoff lock clean
+.PHONY: all setup tables gmid plots frame bench crossings datasheet datasheet-plots model-records layout layout-plot logic flow register-netlist unit test signoff lock clean
 
 all: test
 
@@ -109,6 +109,10 @@ logic:
 # synthesis to a routed sequencer, with its slack at slow and fast
 flow: setup
 	bash scripts/flow.sh
+
+# benches/lib/trim_register_cells.spice is committed, so this target rewrites it
+register-netlist:
+	bash scripts/register_netlist.sh
 
 # ------------------------------------------------------------------------------
 # Verification

@@ -35,7 +35,7 @@ Cline out  0   2p
 .control
 set wr_vecnames
 set wr_singlescale
-shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
+shell iverilog -g2012 -s sequencer_cosim -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
 save v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) v(det) v(xdut.cap) v(xdut.gp) v(xdut.gn)
 tran 20n 80u
 

@@ -38,7 +38,7 @@ Cline out  0   2p
 .control
 set wr_vecnames
 set wr_singlescale
-shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
+shell iverilog -g2012 -s sequencer_cosim -o sequencer.vvp $ROOT/rtl/*.sv $ROOT/benches/lib/sequencer_cosim.sv
 save v(out) v(pd) v(rst) v(sel) v(sample) i(vcapb) @idet[current]
 tran 20n 556u
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# flow.sh : sequencer through ORFS, with routed slack and violations
+# flow.sh : column logic through ORFS, with routed slack and violations
 # ==============================================================================
 set -euo pipefail
 
@@ -39,7 +39,7 @@ for corner in slow fast; do
 done
 
 # Figures
-reports=$work/reports/ihp-sg13g2/sequencer/base
+reports=$work/reports/ihp-sg13g2/column_logic/base
 python3 "$root/scripts/flow_figures.py" \
     --drc "$reports/5_route_drc.rpt" \
     "$reports/timing_slow.rpt" "$reports/timing_fast.rpt"

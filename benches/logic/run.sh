@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh : sequencer testbench and reset test in Icarus
+# run.sh : sequencer and trim testbenches and reset test in Icarus
 # ==============================================================================
 set -euo pipefail
 
@@ -22,6 +22,7 @@ done
 
 benches=(
   "sequencer_tb benches/logic/channel_model.sv benches/logic/sequencer_tb.sv"
+  "trim_tb benches/logic/trim_tb.sv"
   "reset_tb benches/logic/reset_tb.sv"
 )
 
@@ -39,14 +40,19 @@ done
 # Figures
 # ------------------------------------------------------------------------------
 
-# Each figure must appear exactly once, so a bench cut short fails the row.
+# Each figure must appear exactly once in each log, so a bench cut short
+# fails the row. The testbenches' counts are added up.
 figure() {
-  local name=$1 log=$2 lines
-  lines=$(grep -E "^$name = [0-9]+\$" "$log" || true)
-  [ "$(printf '%s' "$lines" | grep -c .)" -eq 1 ] || fail "$log has no single '$name = N' line"
-  echo "$lines"
+  local name=$1 total=0 log lines
+  shift
+  for log in "$@"; do
+    lines=$(grep -E "^$name = [0-9]+\$" "$log" || true)
+    [ "$(printf '%s' "$lines" | grep -c .)" -eq 1 ] || fail "$log has no single '$name = N' line"
+    total=$((total + ${lines##* }))
+  done
+  echo "$name = $total"
 }
 
-figure failures        "$out/sequencer_tb.log"
-figure checks          "$out/sequencer_tb.log"
+figure failures        "$out/sequencer_tb.log" "$out/trim_tb.log"
+figure checks          "$out/sequencer_tb.log" "$out/trim_tb.log"
 figure unknown_outputs "$out/reset_tb.log"

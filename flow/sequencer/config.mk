@@ -1,5 +1,5 @@
 # ==============================================================================
-# config.mk : ORFS configuration of the frame sequencer
+# config.mk : ORFS configuration of the column logic
 # ==============================================================================
 
 SEQUENCER_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -9,8 +9,8 @@ PROJECT_ROOT   := $(abspath $(SEQUENCER_HOME)/../..)
 # Design
 # ------------------------------------------------------------------------------
 
-export DESIGN_NAME        = sequencer
-export DESIGN_NICKNAME    = sequencer
+export DESIGN_NAME        = column_logic
+export DESIGN_NICKNAME    = column_logic
 export PLATFORM           = ihp-sg13g2
 
 export VERILOG_FILES     ?= $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
