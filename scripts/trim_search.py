@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# trim_search.py : trim code found at test, judged at the corner
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from model_bench import BenchError, field, fill, record, run_deck, sweep, tag  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "trim" / "code_sweep.sp"
+CHANNEL = ROOT / "cells" / "channel.spice"
+
+# ------------------------------------------------------------------------------
+# Test conditions and sweeps
+# ------------------------------------------------------------------------------
+
+# A chip is trimmed once, at test, with the corner's own process and sample.
+TEST_TEMP = 27.0
+TEST_VDD = 3.3
+TEST_VDD_LOGIC = 1.2
+TRIM_CURRENT = 50e-9
+
+CODES = 32
+RESET_CODE = 16
+BITS = 5
+
+# Every sweep runs down from 200 nA, so that each point starts from a
+# running loop.
+SEARCH_SWEEP = (200e-9, TRIM_CURRENT, -50e-9)
+STEP_SWEEP = (100e-9, TRIM_CURRENT, -50e-9)
+RESIDUAL_SWEEP = (200e-9, 5e-9, -5e-9)
+
+# carried current within 5 % and 1 nA of the photocurrent, as the bias bench
+CARRIED_WITHIN = 0.05
+CARRIED_LEAKAGE = 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Headers
+# ------------------------------------------------------------------------------
+
+HEADER_LINES = {
+    "temp": (re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE), ".temp {temp:g}"),
+    "vdd": (re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE), ".param vdd={vdd:g}"),
+    "vdd_logic": (re.compile(r"^\.param\s+vdd_logic\s*=\s*\S+\s*$", re.IGNORECASE), ".param vdd_logic={vdd_logic:g}"),
+}
+
+
+def test_header(text, temp=TEST_TEMP, vdd=TEST_VDD, vdd_logic=TEST_VDD_LOGIC):
+    """The corner's header with its temperature and supplies set to the test
+    conditions. Process, sample seed and passives stay the corner's."""
+    lines = text.splitlines()
+    values = {"temp": temp, "vdd": vdd, "vdd_logic": vdd_logic}
+    for name, (pattern, replacement) in HEADER_LINES.items():
+        found = [index for index, line in enumerate(lines) if pattern.match(line.strip())]
+        if len(found) != 1:
+            raise BenchError(f"header: {len(found)} lines set {name}, expected exactly one")
+        lines[found[0]] = replacement.format(**values)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Control lines
+# ------------------------------------------------------------------------------
+
+def code_levels(code, high):
+    if not 0 <= code < CODES:
+        raise BenchError(f"code {code} is outside 0 to {CODES - 1}")
+    return [high if code >> bit & 1 else 0.0 for bit in range(BITS)]
+
+
+def control(runs, high):
+    """One DC sweep of the photocurrent for each (code, sweep, record)."""
+    lines = []
+    for code, span, name in runs:
+        lines += [f"alter vcode{bit} dc = {tag(level)}" for bit, level in enumerate(code_levels(code, high))]
+        lines += [f"dc idet {sweep(*span)}", f"wrdata {name} v(det) i(vcapb)", "destroy $curplot"]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def sweep_points(table, what):
+    """Photocurrent, detector bias and carried current of one sweep, after a
+    check that the loop carries the photocurrent at every point."""
+    current = np.asarray(field(table, "i-sweep", what), dtype=float)
+    detector = np.asarray(field(table, "v(det)", what), dtype=float)
+    carried = np.asarray(field(table, "i(vcapb)", what), dtype=float)
+    if current.size == 0:
+        raise BenchError(f"{what}: empty sweep")
+    error = np.abs(carried - current) - (CARRIED_WITHIN * current + CARRIED_LEAKAGE)
+    if np.any(error > 0):
+        worst = int(np.argmax(error))
+        raise measure.NoFigure(f"{what}: {carried[worst]:.4g} A carried for {current[worst]:.4g} A, "
+                               f"so the loop is dead or stuck")
+    return current, detector
+
+
+def bias_at(table, current, what):
+    swept, detector = sweep_points(table, what)
+    match = np.nonzero(np.isclose(swept, current, rtol=1e-6, atol=0))[0]
+    if match.size != 1:
+        raise BenchError(f"{what}: {current:.4g} A is not a point of the sweep")
+    return float(detector[match[0]])
+
+
+def choose_code(biases):
+    """Code that brings the bias closest to zero. An edge code means the
+    range does not reach zero with a step to spare, so it gives no figure."""
+    biases = np.asarray(biases, dtype=float)
+    if biases.shape != (CODES,) or not np.all(np.isfinite(biases)):
+        raise BenchError(f"search: expected {CODES} finite biases")
+    code = int(np.argmin(np.abs(biases)))
+    if code in (0, CODES - 1):
+        raise measure.NoFigure(f"search: the best code is the edge code {code} "
+                               f"({biases[code] * 1e3:.3f} mV), so the range is short")
+    return code
+
+
+def steps(biases):
+    """Mean step over the whole range and the worst differential
+    nonlinearity, both from the bias at each code."""
+    biases = np.asarray(biases, dtype=float)
+    if biases.shape != (CODES,) or not np.all(np.isfinite(biases)):
+        raise BenchError(f"steps: expected {CODES} finite biases")
+    lsb = (biases[-1] - biases[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise measure.NoFigure(f"steps: the bias falls from code 0 to code {CODES - 1}, so the trim is reversed")
+    dnl = np.diff(biases) / lsb - 1
+    return lsb, float(np.min(dnl)), int(np.argmin(dnl))
+
+
+def worst(values):
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD_LOGIC")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)} (run under signoff)")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name}: no such file {os.environ[name]}")
+    try:
+        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD_LOGIC is not a number") from None
+    if not math.isfinite(vdd_logic) or vdd_logic <= 0:
+        raise BenchError("SIGNOFF_VDD_LOGIC must be positive")
+    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), os.environ["SIGNOFF_NETLIST"], vdd_logic
+
+
+def deck_text(header, netlist, runs, high):
+    return fill(DECK.read_text(), {"HEADER": header, "NETLIST": netlist, "CHANNEL": CHANNEL,
+                                   "CONTROL": control(runs, high)})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trim search: code at test, residual bias at the corner")
+    parser.parse_args(argv)
+    try:
+        folder, header, netlist, vdd_logic = environment()
+        if not DECK.is_file():
+            raise BenchError(f"{DECK}: no such deck")
+
+        # search at 27 C and 3.3 V
+        test = folder / "test_header.spice"
+        test.write_text(test_header(header.read_text()))
+        runs = [(code, SEARCH_SWEEP, f"search_{code}.dat") for code in range(CODES)]
+        run_deck(folder, "search", deck_text(test, netlist, runs, TEST_VDD_LOGIC))
+        found = [bias_at(record(folder, name), TRIM_CURRENT, f"search code {code}") for code, _, name in runs]
+        code = choose_code(found)
+
+        # the same code at the corner's own supply and temperature
+        runs = [(step, STEP_SWEEP, f"step_{step}.dat") for step in range(CODES)]
+        runs.append((code, RESIDUAL_SWEEP, "residual.dat"))
+        run_deck(folder, "judge", deck_text(header, netlist, runs, vdd_logic))
+        at_corner = [bias_at(record(folder, name), TRIM_CURRENT, f"step code {step}") for step, _, name in runs[:-1]]
+        lsb, dnl, dnl_code = steps(at_corner)
+        _, residual = sweep_points(record(folder, "residual.dat"), "residual")
+    except measure.NoFigure as reason:
+        print(f"trim_search: {reason}, no figures")
+        return 0
+    except (BenchError, measure.DataError) as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        return 1
+
+    rows = [
+        ("trim_code", code),
+        ("trimmed_bias_mv", worst(residual) * 1e3),
+        ("trimmed_bias_max_mv", float(np.max(residual)) * 1e3),
+        ("trimmed_bias_min_mv", float(np.min(residual)) * 1e3),
+        ("trim_test_bias_mv", found[code] * 1e3),
+        ("untrimmed_test_bias_mv", found[RESET_CODE] * 1e3),
+        ("trim_lsb_mv", lsb * 1e3),
+        ("trim_dnl_lsb", dnl),
+        ("trim_dnl_code", dnl_code),
+        ("trim_range_low_mv", at_corner[0] * 1e3),
+        ("trim_range_high_mv", at_corner[-1] * 1e3),
+    ]
+    for name, value in rows:
+        if not math.isfinite(value):
+            print(f"trim_search: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    print(f"note: code found at {TEST_TEMP:g} C, {TEST_VDD:g} V and {TRIM_CURRENT * 1e9:g} nA, "
+          f"residual from {RESIDUAL_SWEEP[1] * 1e9:g} to {RESIDUAL_SWEEP[0] * 1e9:g} nA at the corner")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

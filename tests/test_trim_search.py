@@ -1,0 +1,153 @@
+# ==============================================================================
+# test_trim_search.py : known answers of the trim search's measurements
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+import trim_search  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+HEADER = """* fast
+.lib /kit/cornerMOShv.lib mos_ff
+.option seed=7
+.temp 85
+.param vdd=3.6
+.param vdd_logic=1.32
+"""
+
+
+# ------------------------------------------------------------------------------
+# Test header
+# ------------------------------------------------------------------------------
+
+def test_header_takes_test_conditions_and_keeps_process_and_seed():
+    text = trim_search.test_header(HEADER)
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text and ".param vdd_logic=1.2\n" in text
+    assert ".lib /kit/cornerMOShv.lib mos_ff" in text and ".option seed=7" in text
+    assert ".temp 85" not in text and "vdd=3.6" not in text
+
+
+@pytest.mark.parametrize("broken", [
+    HEADER.replace(".temp 85\n", ""),
+    HEADER + ".temp 85\n",
+    HEADER.replace(".param vdd_logic=1.32\n", ""),
+])
+def test_header_without_exactly_one_setting_fails(broken):
+    with pytest.raises(BenchError):
+        trim_search.test_header(broken)
+
+
+# ------------------------------------------------------------------------------
+# Code lines
+# ------------------------------------------------------------------------------
+
+def test_code_levels_are_binary_with_bit_zero_first():
+    assert trim_search.code_levels(16, 1.2) == [0.0, 0.0, 0.0, 0.0, 1.2]
+    assert trim_search.code_levels(5, 1.0) == [1.0, 0.0, 1.0, 0.0, 0.0]
+    with pytest.raises(BenchError):
+        trim_search.code_levels(32, 1.2)
+
+
+def test_control_sets_every_bit_before_each_sweep():
+    lines = trim_search.control([(3, (200e-9, 50e-9, -50e-9), "a.dat")], 1.2).splitlines()
+    assert lines[:5] == [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(("1.2", "1.2", "0", "0", "0"))]
+    assert lines[5] == "dc idet 2e-07 5e-08 -5e-08"
+    assert lines[6] == "wrdata a.dat v(det) i(vcapb)"
+
+
+# ------------------------------------------------------------------------------
+# Search and steps
+# ------------------------------------------------------------------------------
+
+def ramp(offset, step=0.2e-3):
+    return offset + step * (np.arange(32) - 16)
+
+
+def test_choose_code_takes_the_code_nearest_zero():
+    # -0.75 mV at the reset code and 0.2 mV steps: code 20 gives +0.05 mV
+    assert trim_search.choose_code(ramp(-0.75e-3)) == 20
+    # +0.75 mV at the reset code is nulled below it, at code 12 (-0.05 mV)
+    assert trim_search.choose_code(ramp(0.75e-3)) == 12
+
+
+@pytest.mark.parametrize("offset", [-3.5e-3, 3.5e-3])
+def test_edge_code_gives_no_figure(offset):
+    with pytest.raises(measure.NoFigure):
+        trim_search.choose_code(ramp(offset))
+
+
+def test_steps_give_the_mean_step_and_the_worst_dnl():
+    biases = ramp(0.0)
+    biases[21:] -= 0.1e-3          # step 20 to 21 is 0.1 mV, half a step
+    lsb, dnl, code = trim_search.steps(biases)
+    assert lsb == pytest.approx((biases[-1] - biases[0]) / 31)
+    assert code == 20
+    assert dnl == pytest.approx(0.1e-3 / lsb - 1)
+
+    biases = ramp(0.0)
+    biases[9:] -= 0.5e-3           # a step of -0.3 mV, non-monotonic
+    _, dnl, code = trim_search.steps(biases)
+    assert code == 8 and dnl < -1
+
+
+def test_reversed_trim_gives_no_figure():
+    with pytest.raises(measure.NoFigure):
+        trim_search.steps(-ramp(0.0))
+
+
+def test_steps_want_every_code():
+    with pytest.raises(BenchError):
+        trim_search.steps(ramp(0.0)[:31])
+    with pytest.raises(BenchError):
+        trim_search.choose_code(np.append(ramp(0.0)[:31], np.nan))
+
+
+@pytest.mark.parametrize("values, expected", [([0.3, -0.4, 0.1], -0.4), ([-0.4, 0.45, 0.1], 0.45)])
+def test_worst_keeps_the_sign_of_the_largest(values, expected):
+    assert trim_search.worst(values) == expected
+    assert trim_search.worst(values[::-1]) == expected
+
+
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+
+def sweep_table(carried_scale=1.0):
+    current = np.array([200e-9, 150e-9, 100e-9, 50e-9])
+    return {"i-sweep": current, "v(det)": np.array([1e-4, 2e-4, 3e-4, 4e-4]),
+            "i(vcapb)": current * carried_scale}
+
+
+def test_bias_at_reads_the_point_of_the_sweep():
+    assert trim_search.bias_at(sweep_table(), 50e-9, "test") == pytest.approx(4e-4)
+    with pytest.raises(BenchError):
+        trim_search.bias_at(sweep_table(), 75e-9, "test")
+
+
+def test_dead_loop_gives_no_figure():
+    with pytest.raises(measure.NoFigure):
+        trim_search.sweep_points(sweep_table(carried_scale=0.5), "test")
+    table = sweep_table()
+    table["i(vcapb)"] = np.zeros(4)
+    with pytest.raises(measure.NoFigure):
+        trim_search.sweep_points(table, "test")
+
+
+def test_missing_column_fails():
+    table = sweep_table()
+    del table["v(det)"]
+    with pytest.raises(BenchError):
+        trim_search.sweep_points(table, "test")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD_LOGIC"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim_search.main([]) == 1
+    assert "run under signoff" in capsys.readouterr().err
