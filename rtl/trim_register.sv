@@ -19,35 +19,39 @@ module trim_register (
     localparam logic [4:0] RESET_CODE = 5'b10000;
 
     // --------------------------------------------------------------------------
-    // Hold synchroniser
+    // Load guard
     // --------------------------------------------------------------------------
 
-    // hold comes from the frame clock domain. It resets low, as the
-    // sequencer's busy does.
-    logic hold_meta;
-    logic hold_sync;
+    // hold comes from the frame clock domain. It clears the guard at once,
+    // with no trim_clk edge, so a lone load edge during a frame is refused
+    // even when trim_clk has stopped. The guard opens again on the second
+    // rising trim_clk after hold falls. rst_n clears it too, so the first
+    // edge after reset cannot load.
+    logic block;
+    logic load_meta;
+    logic load_open;
 
-    always_ff @(posedge trim_clk or negedge rst_n)
-        if (!rst_n) {hold_sync, hold_meta} <= 2'b00;
-        else        {hold_sync, hold_meta} <= {hold_meta, hold};
+    assign block = hold | !rst_n;
+
+    always_ff @(posedge trim_clk or posedge block)
+        if (block) {load_open, load_meta} <= 2'b00;
+        else       {load_open, load_meta} <= {load_meta, 1'b1};
 
     // --------------------------------------------------------------------------
     // Shift chain and held code
     // --------------------------------------------------------------------------
 
-    // rst_n is released without a synchroniser, so that the first trim_clk
-    // edge after it already shifts. A release near that edge is harmless,
-    // because every flop but the chain's first stage then has its reset
-    // value on D (hold is busy, which the sequencer keeps low in reset).
+    // The chain resets to the reset code too, so that a load of an unwritten
+    // chain leaves the channel untrimmed.
     logic [4:0] chain;
 
     always_ff @(posedge trim_clk or negedge rst_n)
-        if (!rst_n)          chain <= '0;
+        if (!rst_n)          chain <= RESET_CODE;
         else if (!trim_load) chain <= {chain[3:0], trim_data};
 
     always_ff @(posedge trim_clk or negedge rst_n)
         if (!rst_n)                       trim_code <= RESET_CODE;
-        else if (trim_load && !hold_sync) trim_code <= chain;
+        else if (trim_load && load_open)  trim_code <= chain;
 
     assign trim_out = chain[4];
 

@@ -118,22 +118,29 @@ module trim_tb;
 
     // Ten stages, the first five in the device and the last five in the next
     // column, updated on each rising trim_clk as the two registers should be.
-    logic [9:0] model_chain = '0;
+    // A running frame or rst_n closes the load guard at once, and it opens
+    // on the second rising trim_clk after both have gone.
+    logic [9:0] model_chain = {RESET_CODE, RESET_CODE};
     logic [4:0] model_code  = RESET_CODE;
     logic [4:0] model_next  = RESET_CODE;
-    logic       hold_meta   = 1'b0;
-    logic       hold_sync   = 1'b0;
+    logic       model_meta  = 1'b0;
+    logic       model_open  = 1'b0;
+    logic       model_block;
+
+    assign model_block = busy | !rst_n;
+
+    always @(posedge trim_clk or posedge model_block)
+        if (model_block) {model_open, model_meta} <= 2'b00;
+        else             {model_open, model_meta} <= {model_meta, 1'b1};
 
     always @(posedge trim_clk or negedge rst_n)
         if (!rst_n) begin
-            model_chain <= '0;
+            model_chain <= {RESET_CODE, RESET_CODE};
             model_code  <= RESET_CODE;
             model_next  <= RESET_CODE;
-            {hold_sync, hold_meta} <= 2'b00;
         end else begin
-            {hold_sync, hold_meta} <= {hold_meta, busy};
             if (!trim_load) model_chain <= {model_chain[8:0], trim_data};
-            else if (!hold_sync) begin
+            else if (model_open) begin
                 model_code <= model_chain[4:0];
                 model_next <= model_chain[9:5];
             end
@@ -240,11 +247,17 @@ module trim_tb;
         #1 rst_n = 1'b0;
         repeat (5) @(negedge clk);
         expect_code("in reset", RESET_CODE);
-        check(trim_out === 1'b0, "in reset: trim_out is not 0");
+        check(trim_out === RESET_CODE[4], "in reset: trim_out is not the reset code's first bit");
         rst_n = 1'b1;
         wait_trim_ticks(3);
         expect_code("after reset", RESET_CODE);
-        check(trim_out === 1'b0, "after reset: trim_out is not 0");
+        check(trim_out === RESET_CODE[4], "after reset: trim_out is not the reset code's first bit");
+
+        // a load on the first edges after reset is refused
+        rst_n = 1'b0;
+        #20 rst_n = 1'b1;
+        load_once();
+        expect_code("load on the first edge after reset", RESET_CODE);
 
         // shift without load leaves the code
         first_code = 5'b10110;
@@ -304,12 +317,27 @@ module trim_tb;
         repeat (SYNC_EDGES) load_once();
         expect_code("load after the frame", 5'b11000);
 
+        // a lone load edge in a frame, with trim_clk stopped since before it,
+        // is refused as well
+        shift_code("before a lone load", 5'b00011);
+        repeat (SYNC_EDGES) load_once();
+        expect_code("before a lone load", 5'b00011);
+        shift_code("chain for a lone load", 5'b11100);
+        pulse_start();
+        wait (busy === 1'b1);
+        repeat (40) @(negedge clk);
+        load_once();
+        expect_code("lone load in the frame", 5'b00011);
+        wait (busy === 1'b0);
+        repeat (SYNC_EDGES) load_once();
+        expect_code("load after the second frame", 5'b11100);
+
         // rst_n clears the chain and sets the reset code at once
         shift_code("before rst_n", 5'b10001);
         @(negedge trim_tick);
         #7 rst_n = 1'b0;
         #1 expect_code("1 ns after rst_n fell", RESET_CODE);
-        check(trim_out === 1'b0 && next_out === 1'b0 && next_code === RESET_CODE,
+        check(trim_out === RESET_CODE[4] && next_out === RESET_CODE[4] && next_code === RESET_CODE,
               "1 ns after rst_n fell: a column was not cleared");
         wait_trim_ticks(4);
         rst_n = 1'b1;
