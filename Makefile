@@ -55,7 +55,7 @@ bench: setup layout
 # recorded in doc/crossings.rst.
 CROSS_CONFIG  := benches/crossings/crossings.toml
 CROSS_CORNERS := fast_low,slow_high,slow_bcs,fast_wcs
-CROSS_BENCHES := block_cmi_core block_pd_clamp block_bias_ref block_level_shift block_col_buffer frame startup
+CROSS_BENCHES := block_cmi_core block_pd_clamp block_bias_ref block_level_shift block_col_buffer block_trim_ctrl block_trim_register frame startup
 
 crossings: setup layout
 	@rm -rf build/crossings && mkdir -p build/crossings

@@ -14,9 +14,21 @@ Xbias vdd 0 pdh pdhb ibias vcasp gnrep gprep bias_ref
 .nodeset v(xbias.vn)=0.5 v(ibias)={vdd-0.9} v(xbias.kick)={vdd}
 
 * core in the reset state, capacitor return through the charge probe
-Xdut  vdd 0 det cap capb gn gp vcasp sel rst cmi_core
+Xdut  vdd 0 det cap capb gn gp vcasp sel rst pdhb tb0 tb1 tb2 tb3 tb4 tn0 tn1 tn2 tn3 tn4 cmi_core
 Vsel  sel  0  {vdd}
 Vrst  rst  0  {vdd}
+
+* trim lines at the reset code 16
+Vtb0  tb0  0  0
+Vtb1  tb1  0  0
+Vtb2  tb2  0  0
+Vtb3  tb3  0  0
+Vtb4  tb4  0  {vdd}
+Vtn0  tn0  0  {vdd}
+Vtn1  tn1  0  {vdd}
+Vtn2  tn2  0  {vdd}
+Vtn3  tn3  0  {vdd}
+Vtn4  tn4  0  0
 Vcapb capb 0  0
 
 * detector without shunt

@@ -18,7 +18,8 @@ Vstart  start  0  PULSE(0 {vdd_logic} 4u 5n 5n 2u 1)
 Xseq  clk rst_n start pd pre rst sel sample busy  sequencer_rtl  vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
-Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
+Xdut  vdd vdd_logic 0 det out pd pre rst sel capb code0 code1 code2 code3 code4  channel
+.include $ROOT/benches/lib/trim_code.sp
 Vcapb capb 0 0
 
 * detector model and input probe

@@ -13,7 +13,8 @@ Vlog  vdd_logic  0  {vdd_logic}
 Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog={vdd_logic}
 
 * channel, capacitor return through the charge probe
-Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
+Xdut  vdd vdd_logic 0 det out pd pre rst sel capb code0 code1 code2 code3 code4  channel
+.include $ROOT/benches/lib/trim_code.sp
 Vcapb capb 0 0
 
 * detector model and input probe

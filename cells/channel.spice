@@ -7,17 +7,21 @@
 * integrated charge.
 
 .subckt channel vdd vdd_logic vss det out pd pre rst sel cap_b
++ code0 code1 code2 code3 code4
 
 * control level shifters
 Xls_pd   vdd vdd_logic vss pd  pd_h  pd_hb  level_shift
 Xls_pre  vdd vdd_logic vss pre pre_h pre_hb level_shift
 Xls_rst  vdd vdd_logic vss rst rst_h rst_hb level_shift
 Xls_sel  vdd vdd_logic vss sel sel_h sel_hb level_shift
+Xtrim    vdd vdd_logic vss code0 code1 code2 code3 code4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
++        trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_ctrl
 
 * analog blocks
 Xbias    vdd vss pd_h pd_hb ibias_p vcasp gn_rep gp_rep bias_ref
 Xclamp   vdd vss det gn gp gn_rep gp_rep pd_h pd_hb pre_h pre_hb pd_clamp
-Xcore    vdd vss det cap cap_b gn gp vcasp sel_h rst_h cmi_core
+Xcore    vdd vss det cap cap_b gn gp vcasp sel_h rst_h pd_hb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
++        trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 cmi_core
 Xbuf     vdd vss cap out ibias_p pd_h col_buffer
 
 * estimated wire loads
@@ -39,5 +43,15 @@ Cw_preh    pre_h   vss  50f
 Cw_prehb   pre_hb  vss  50f
 Cw_rsth    rst_h   vss  20f    ; reset and select stay near the core
 Cw_selh    sel_h   vss  20f
+Cw_trim0   trim_b0 vss  10f    ; trim shifters beside the core, 30 um of Metal2
+Cw_trim1   trim_b1 vss  10f
+Cw_trim2   trim_b2 vss  10f
+Cw_trim3   trim_b3 vss  10f
+Cw_trim4   trim_b4 vss  10f
+Cw_trimn0  trim_n0 vss  10f
+Cw_trimn1  trim_n1 vss  10f
+Cw_trimn2  trim_n2 vss  10f
+Cw_trimn3  trim_n3 vss  10f
+Cw_trimn4  trim_n4 vss  10f
 
 .ends channel

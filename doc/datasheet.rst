@@ -14,7 +14,9 @@ loop copies the detector current onto a 1.5 pF cap_cmim integration
 capacitor. A PMOS source follower drives the 2 pF column line.
 Between frames the channel is powered down, and on wake a replica of the
 loop presets the mirror gates, so the loop starts near its 5 nA operating
-point instead of from the rails.
+point instead of from the rails. A 5-bit trim of A, written once at test
+into a serial register, nulls the detector bias of each channel
+(section 9).
 
 Every analog block is a hand-written SPICE subcircuit of the kit's 3.3 V
 devices, except the input devices of the level shifters, which are 1.2 V
@@ -36,6 +38,7 @@ complement.
                       vdd (3.0 to 3.6 V)
    clk rst_n start ── sequencer (1.2 V, RTL) ── pd pre rst sel, sample strobe
    pd pre rst sel  ─── level_shift x4 ─── pd_h/pd_hb, pre_h/pre_hb, rst_h, sel_h
+   code0..code4    ─── trim_ctrl (5 level shifters) ─── trim_b0..4, trim_n0..4 to the trim DAC in cmi_core
                       bias_ref ─── ibias_p, vcasp, gn_rep, gp_rep
                       (weak-inversion beta multiplier, start-up, loop replica)
 
@@ -56,8 +59,9 @@ The blocks are listed in the following table.
    * - cmi_core
      - cells/cmi_core.spice, drawn by scripts/layout_core.py
      - NMOS pair MN1 and MN2 (11 um and 10 um by 10 um), cascode mirror
-       MP1 to MP6 of one 1.7 um by 1.5 um PMOS finger (A = 26/30, output
-       copy N = 1),
+       MP1 to MP6 of one 1.7 um by 1.5 um PMOS finger (A = 26/30 at the
+       reset code, output copy N = 1), trim DAC (MT, 36 splitters and
+       the dump diode MX),
        select and reset switches, Cint (cap_cmim, 31.56 um square)
    * - pd_clamp
      - cells/pd_clamp.spice
@@ -75,10 +79,22 @@ The blocks are listed in the following table.
      - cells/level_shift.spice
      - 1.2 V to 3.3 V, cascoded LV input pair, cross-coupled HV load, true
        and complement outputs
+   * - trim_ctrl
+     - cells/trim_ctrl.spice
+     - five 1.2 V to 3.3 V level shifters of the trim code, each bit and
+       its complement, HV devices only, the second pull-down of each latch
+       sourced from its code pin
    * - sequencer
      - rtl/sequencer.sv, rtl/clock_gate.sv
      - frame phases counted in clock cycles, registered outputs, clock
        gated in sleep, start and reset release synchronised
+   * - trim_register
+     - rtl/trim_register.sv
+     - 5-bit serial chain and held code of the detector-bias trim DAC, on
+       its own test clock, loads refused while a frame runs
+   * - column_logic
+     - rtl/column_logic.sv
+     - the sequencer and the trim register, busy wired to hold
 
 3. Ports
 --------
@@ -110,6 +126,11 @@ The channel's top level (cells/channel.spice) has the ports below.
    * - pd, pre, rst, sel
      - input
      - 1.2 V controls from the sequencer
+   * - code0 to code4
+     - input
+     - trim code from trim_code[0] to trim_code[4], 1.2 V levels, static
+       through a frame. Each pin must be driven by a logic output, because
+       it sinks its level shifter's discharge on a falling bit.
    * - cap_b
      - inout
      - lower plate of Cint, returned to vss by the bench through its charge
@@ -144,6 +165,44 @@ The sequencer has the ports below. Every output comes from a register.
    * - busy
      - output
      - high from the fall of pd to its rise, while a frame runs
+
+The trim register holds the code of the detector-bias trim DAC, which is
+written once at test through a serial chain. It has the ports below, and
+the column logic ties its hold input to the sequencer's busy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - trim_clk
+     - input
+     - serial test clock, unrelated to clk
+   * - rst_n
+     - input
+     - the sequencer's reset, low active, sets trim_code to the reset code
+       10000
+   * - trim_data
+     - input
+     - serial data, taken on a rising trim_clk with trim_load low
+   * - trim_load
+     - input
+     - load strobe, taken on a rising trim_clk
+   * - hold
+     - input
+     - the sequencer's busy, which refuses a load while it is high
+   * - trim_out
+     - output
+     - last stage of the chain, to trim_data of the next column
+   * - trim_code[4:0]
+     - output
+     - held code to the DAC, offset binary, to code0 to code4 of the
+       channel
+
+The code's meaning, the register and the serial timing are given in
+section 9.
 
 4. Operating conditions
 -----------------------
@@ -456,8 +515,13 @@ limit.
      - 0.830 to 0.905
      - extracted core alone
 
+The design's own trim rows (trimmed_bias, trim_monotonic and trim_step)
+were added after that run. Their figures without mismatch samples are
+given in section 9.1, and their 15-sample figures wait for the next
+sign-off run.
+
 The core passes DRC and LVS, and its verdict is SIGNOFF PASS. The channel's
-verdict is SIGNOFF OPEN, because wake_det_low is missed (section 11). All
+verdict is SIGNOFF OPEN, because wake_det_low is missed (section 12). All
 eight planted faults were caught: the follower's bulk tied to vdd and a
 retyped MIM side (function_typical), the preset never released (wake_time
 and, through the injection bench, injection_efficiency), the wake clamp's
@@ -501,7 +565,12 @@ and 5.32 nA after it, and at typical 0.074 and 0.083 nA.
 The figures of this section come from the datasheet's transistor-level
 cases (benches/datasheet/), run by ``make datasheet`` on 2026-12-22 at the
 typical, slow and fast corners on the extracted core, with no mismatch
-samples. They are not rows of the specification and gate nothing.
+samples. They are not rows of the specification and gate nothing. They
+describe the core before the trim (section 9), MN3 and the cascode wells
+were added, and were not run again on the present core. Note that on the
+present core the trim's share of the mirror reaches gn late after a wake at
+low current (design notes, section 9), so the settling and wake cases at
+5 nA will read longer.
 
 7.1 Full-well charge
 ~~~~~~~~~~~~~~~~~~~~
@@ -675,8 +744,9 @@ model bench (scripts/model_bench.py) measures in block runs at the same
 corner: the output copy's ratio N against current and cap level, the
 integration time T_int from the control edges to the opening of the
 switches, the charge both switches leave on cap, Cint and the rest of the
-cap node, the follower's DC curve, and the loop's bias, gain and input
-resistance. The transimpedance is
+cap node, the follower's DC curve, the loop's bias, gain and input
+resistance, and the detector bias at trim codes 0, 16 and 31. The
+transimpedance is
 
    Z = N T_int g_buf / (C_int + C_par) + g_buf Q_sw / ((C_int + C_par) I)
 
@@ -813,8 +883,467 @@ typical corner's parameters, against +0.52 mV on transistors at the fast
 corner, where junction leakage lifts the 5 nA point), so it shows trends
 only.
 
-9. Curves
----------
+The trim (section 9) enters the model through the detector bias at codes
+0, 16 and 31, each from a closed-loop sweep of the core at the corner's
+own supply and temperature. At each current the bias is taken as
+
+   V(code) = V_16 + s x + k x^2,   x = ln(A(code) / A(16))
+
+through the three codes. The line is the pair's n U_T ln A in weak
+inversion, and the square term carries its bend into moderate inversion.
+The model's code is the one whose bias at 50 nA lies closest to zero at
+the corner's own temperature and supply, not at the test's 27 C and
+3.3 V, so at slow and fast it can differ from the code that the trim
+search finds. The trimmed bias replaces the untrimmed one in the
+efficiency and in the low-shunt operating point, and R_in is kept at the
+reset code. The table below compares the model with the transistors of
+section 9. The model figures come from the model bench on the extracted
+core on 2026-12-23 (``signoff sim signoff/channel.toml model --corner X
+--samples 0``), the transistor figures from the datasheet runs of the
+same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - s and k at 50 nA
+     - 31.0 mV, 2.2 mV
+     - 27.5 mV, 2.3 mV
+     - 35.7 mV, 2.1 mV
+   * - step at 5 nA, model
+     - 0.171 mV
+     - 0.145 mV
+     - 0.203 mV
+   * - step at 50 nA, model
+     - 0.200 mV
+     - 0.177 mV
+     - 0.230 mV
+   * - step at 50 nA, transistors
+     - 0.200 mV
+     - 0.177 mV
+     - 0.230 mV
+   * - step at 200 nA, model
+     - 0.265 mV
+     - 0.244 mV
+     - 0.294 mV
+   * - model's code (trim search's code)
+     - 16 (16)
+     - 17 (17)
+     - 16 (16)
+   * - trimmed bias at 5 nA, model
+     - -0.055 mV
+     - +0.075 mV
+     - +0.008 mV
+   * - trimmed bias at 200 nA, model
+     - -0.142 mV
+     - -0.102 mV
+     - -0.024 mV
+   * - efficiency at 10 nA into 1 MOhm, reset code, model
+     - 99.25 %
+     - 99.10 %
+     - 99.56 %
+   * - efficiency at 10 nA into 1 MOhm, model's code, model
+     - 99.25 %
+     - 100.57 %
+     - 99.56 %
+   * - efficiency at 10 nA into 1 MOhm, same codes, transistors
+     - 99.25 %
+     - 100.57 %
+     - 99.55 %
+
+9. Detector-bias trim
+---------------------
+
+The detector bias follows n U_T ln(A W1/W2) and the offsets of the pair and
+the mirror, so it is trimmed through the mirror ratio A. Beside MP2's 23
+units, a trim block MT of six more units feeds 36 equal PMOS splitters,
+whose gates sit on vcasp and whose shared well is tied to their common
+source. Bit k of the code steers a group of 2^k splitters into gn, or else
+into a dump diode (MX) that holds their drains near the voltage of gn. Two
+splitters always feed gn and three always feed the dump, so the ratio is
+
+   A(code) = (23 + (2 + code) / 6) / 30
+
+and the reset code 16 gives 26/30. Each code adds 1/180 to A, 0.64 % of
+26/30. Every splitter carries a fixed share of a copy of the loop's current,
+so the step is a ratio and scales with absolute temperature. At 27 C one
+step moves the bias by 0.20 mV at 50 nA, by 0.17 mV at 5 nA and by
+0.26 mV at 200 nA, where the pair reaches moderate inversion (section 8).
+The code bits reach the switches through trim_ctrl, which shifts them from
+1.2 V to 3.3 V and gives each bit and its complement.
+
+The codes are offset binary, as listed below. Code 0 gives the lowest
+detector bias and code 31 the highest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 18 18 14 18
+
+   * - Code
+     - Parts in gn
+     - A
+     - Code
+     - Parts in gn
+     - A
+   * - 0 (00000)
+     - 2
+     - 0.7778
+     - 16 (10000)
+     - 18
+     - 0.8667
+   * - 1 (00001)
+     - 3
+     - 0.7833
+     - 17 (10001)
+     - 19
+     - 0.8722
+   * - 2 (00010)
+     - 4
+     - 0.7889
+     - 18 (10010)
+     - 20
+     - 0.8778
+   * - 3 (00011)
+     - 5
+     - 0.7944
+     - 19 (10011)
+     - 21
+     - 0.8833
+   * - 4 (00100)
+     - 6
+     - 0.8000
+     - 20 (10100)
+     - 22
+     - 0.8889
+   * - 5 (00101)
+     - 7
+     - 0.8056
+     - 21 (10101)
+     - 23
+     - 0.8944
+   * - 6 (00110)
+     - 8
+     - 0.8111
+     - 22 (10110)
+     - 24
+     - 0.9000
+   * - 7 (00111)
+     - 9
+     - 0.8167
+     - 23 (10111)
+     - 25
+     - 0.9056
+   * - 8 (01000)
+     - 10
+     - 0.8222
+     - 24 (11000)
+     - 26
+     - 0.9111
+   * - 9 (01001)
+     - 11
+     - 0.8278
+     - 25 (11001)
+     - 27
+     - 0.9167
+   * - 10 (01010)
+     - 12
+     - 0.8333
+     - 26 (11010)
+     - 28
+     - 0.9222
+   * - 11 (01011)
+     - 13
+     - 0.8389
+     - 27 (11011)
+     - 29
+     - 0.9278
+   * - 12 (01100)
+     - 14
+     - 0.8444
+     - 28 (11100)
+     - 30
+     - 0.9333
+   * - 13 (01101)
+     - 15
+     - 0.8500
+     - 29 (11101)
+     - 31
+     - 0.9389
+   * - 14 (01110)
+     - 16
+     - 0.8556
+     - 30 (11110)
+     - 32
+     - 0.9444
+   * - 15 (01111)
+     - 17
+     - 0.8611
+     - 31 (11111)
+     - 33
+     - 0.9500
+
+A chip is trimmed once, at test. The code that brings the detector bias
+closest to zero at 50 nA, 27 C and 3.3 V is written into the trim register
+and held. The sign-off's trim search does the same with the process and
+mismatch sample of each corner, then judges that code at the corner's own
+supply and temperature (rows trimmed_bias, trim_monotonic and trim_step).
+
+9.1 Detector bias against trim code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel is held in reset at 50 nA with a 20 MOhm shunt, and the code
+is swept from 0 to 31 at each corner's own supply and temperature, with no
+mismatch samples. The figures below come from the datasheet runs of
+2026-12-23 on the extracted core as it stood before its last change (MP6's
+well back on vdd, clamps on p1, p2 and p5 in place of one on q), which
+does not move these DC figures (``scripts/datasheet_runs.sh
+build/datasheet``, which ``make datasheet`` runs). The differential
+nonlinearity is each step over the mean step, less one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+     - Mean step
+     - Differential nonlinearity
+   * - typical
+     - -3.408 mV
+     - -0.077 mV
+     - +2.792 mV
+     - 0.200 mV
+     - -0.077 to +0.088 LSB
+   * - slow
+     - -3.100 mV
+     - -0.150 mV
+     - +2.398 mV
+     - 0.177 mV
+     - -0.075 to +0.085 LSB
+   * - fast
+     - -3.891 mV
+     - -0.054 mV
+     - +3.241 mV
+     - 0.230 mV
+     - -0.079 to +0.091 LSB
+
+.. figure:: datasheet_trim.png
+
+   Detector bias against trim code at 50 nA, three corners, extracted core
+   (datasheet runs of 2026-12-23).
+
+The sign-off's trim search was run in the same datasheet runs at each
+corner with no mismatch samples. Its code, found at 27 C and 3.3 V, and
+the bias that code leaves from 5 to 200 nA at the corner's own supply and
+temperature are listed below. At typical and fast the reset code is
+already the closest to zero, because without mismatch the untrimmed bias
+at 27 C lies within half a step of zero. The trim is there for the
+mismatch of each channel, which the rows of section 6 give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Corner
+     - Code found
+     - Bias at test, reset code
+     - Bias at test, code found
+     - Bias at the corner, 5 to 200 nA
+   * - typical
+     - 16
+     - -0.077 mV
+     - -0.077 mV
+     - -0.142 to -0.055 mV
+   * - slow
+     - 17
+     - -0.155 mV
+     - +0.044 mV
+     - -0.102 to +0.075 mV
+   * - fast
+     - 16
+     - +0.004 mV
+     - +0.004 mV
+     - -0.071 to +0.008 mV
+
+9.2 Low-shunt detector after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a shunt R_sh the input carries I + V_det / R_sh, so the injection
+efficiency is 1 + V_det / (I R_sh). At 10 nA into 250 kOhm every 0.1 mV of
+detector bias moves it by 4 %, and one code step by about 8 %. The table
+below gives the settled efficiency of a channel held in reset, at the
+reset code and at the code of the trim search (section 9.1), at each
+corner's own supply and temperature, from the same datasheet runs on the
+extracted core. R_in is the input resistance -dV_det/dI_in at the point,
+taken from 1 nA either side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 10 14 14 14 14 14
+
+   * - Corner
+     - Code
+     - Shunt
+     - 10 nA
+     - 100 nA
+     - det at 10 nA
+     - R_in at 10 nA
+     - R_in at 100 nA
+   * - typical
+     - 16
+     - 250 kOhm
+     - 97.00 %
+     - 99.66 %
+     - -0.075 mV
+     - 2.34 kOhm
+     - 0.39 kOhm
+   * - typical
+     - 16
+     - 1 MOhm
+     - 99.25 %
+     - 99.91 %
+     - -0.075 mV
+     - 2.23 kOhm
+     - 0.39 kOhm
+   * - slow
+     - 16
+     - 250 kOhm
+     - 96.42 %
+     - 99.13 %
+     - -0.090 mV
+     - 2.97 kOhm
+     - 1.35 kOhm
+   * - slow
+     - 16
+     - 1 MOhm
+     - 99.10 %
+     - 99.78 %
+     - -0.090 mV
+     - 2.88 kOhm
+     - 1.35 kOhm
+   * - slow
+     - 17
+     - 250 kOhm
+     - 102.28 %
+     - 99.94 %
+     - +0.057 mV
+     - 1.94 kOhm
+     - 0.88 kOhm
+   * - slow
+     - 17
+     - 1 MOhm
+     - 100.57 %
+     - 99.98 %
+     - +0.057 mV
+     - 2.01 kOhm
+     - 0.87 kOhm
+   * - fast
+     - 16
+     - 250 kOhm
+     - 98.25 %
+     - 99.89 %
+     - -0.044 mV
+     - 5.96 kOhm
+     - -0.31 kOhm
+   * - fast
+     - 16
+     - 1 MOhm
+     - 99.55 %
+     - 99.97 %
+     - -0.045 mV
+     - 5.76 kOhm
+     - -0.31 kOhm
+
+In the model's terms the efficiency is 1 - R_in / R_sh + V_S / (I R_sh)
+(section 8). The trim moves V_S and leaves R_in, whose term is at most
+2.4 % at 10 nA into 250 kOhm (fast), so at this shunt the residual bias
+limits the efficiency. At slow the trim moves the efficiency at 10 nA into
+250 kOhm from 96.4 % to 102.3 %. The code is found at 27 C, and at -20 C
+its bias lies 0.06 mV above zero, against 0.09 mV below zero at the reset
+code. These are settled values. At 10 nA the loop does not settle within
+a frame's reset with this shunt (section 7.4).
+
+9.3 Trim register and serial interface
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim register (rtl/trim_register.sv) holds the fields below. Its ports
+are listed in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 58
+
+   * - Field
+     - Bits
+     - Reset value
+     - Function
+   * - trim_code
+     - 4:0
+     - 10000
+     - held code of the DAC, offset binary as in the table above, written
+       from the chain by a load. rst_n sets it at once, with no
+       synchroniser.
+   * - chain
+     - 4:0
+     - 00000
+     - serial chain, not read by the DAC, cleared by rst_n. Each shift
+       moves it one bit toward bit 4, which drives trim_out.
+
+A code is written by the sequence below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 28 30
+
+   * - Step
+     - Rising edges of trim_clk
+     - trim_load
+     - trim_data
+     - Result
+   * - shift
+     - 5
+     - low
+     - trim_code[4] first, trim_code[0] last
+     - the chain takes one bit at each edge
+   * - load
+     - 1
+     - high
+     - ignored
+     - the chain is copied to trim_code unless a frame runs, and does not
+       shift
+
+The columns are chained from trim_out to the next column's trim_data, so
+a row of N columns is written by 5N shift edges, the code of the last
+column first, and one load edge. The interface is timed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Value
+   * - trim_clk period
+     - 100 ns or longer, unrelated to clk
+   * - trim_data and trim_load
+     - change at most 20 ns after a rising edge of trim_clk, as the
+       previous column's trim_out does (timed in the flow)
+   * - busy to the load guard
+     - two flops on trim_clk, so a change of busy governs loads from the
+       third rising edge of trim_clk after it
+
+A load is refused while a frame runs. The five shift edges of a write
+carry a running frame to the guard before its load edge, but a lone load
+edge after a stopped trim_clk can pass. Codes must therefore be written
+between frames.
+
+10. Curves
+----------
 
 The curves below come from the runs named in their titles.
 
@@ -855,7 +1384,7 @@ The curves below come from the runs named in their titles.
    MP5 in common-centroid rows of one unit finger, MP3 and MP4 in rows of
    their own, Cint above the pair (make layout-plot).
 
-10. Layout
+11. Layout
 ----------
 
 The core (unit cell, select and reset switches, Cint) is drawn by
@@ -869,7 +1398,7 @@ reset, synthesis gives 142 cells (2,165 um2), and after the clock tree,
 timing repair and routing the cells cover 3,157 um2, 60 % of the core (the
 flow run inside the sign-off run of 2026-12-22 named in section 6).
 
-11. Open items
+12. Open items
 --------------
 
 The items below stay open, each listed in signoff/pending.

@@ -410,3 +410,136 @@ margins at 5 nA add to -20 to -22 mV with either bias, because the mirror
 diode leaves only vdd - gp, one source-gate voltage of MP1, across MP1 and
 MP3 together. No cascode bias can therefore saturate both at 5 nA at that
 corner, and the tracking bias was not built.
+
+9. Detector-bias trim
+---------------------
+
+The trim changes the mirror ratio A in steps of 1/6 of a mirror unit. Six
+units of MP2 (MT) feed 36 equal splitters whose gates sit on vcasp, and the
+five code bits steer groups of 1, 2, 4, 8 and 16 splitters into gn or into
+a dump diode. Because every part is the same share of a copy of the loop's current,
+the step is a ratio, so it moves the bias by about U_T times 0.64 % at any
+current in weak inversion and scales with absolute temperature. The step
+was sized on the schematic at typical with benches/sizing/trim_step.sp
+(0.20 mV at 50 nA and 27 C, 0.23 mV at 85 C). The splitters are 1.7 by
+4 um, so the step at code 16, where 16 parts replace 15 others, has a
+sigma of about 0.3 step. Each failure met on the way is listed below with
+its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Narrow fingers beside MN1 and MN2 (0.3 um by 40 um, 0.7 % of MN1)
+       gave a step that grew 40 % from 27 C to 85 C and fell 32 % at
+       -20 C, and varied 35 % between 5 and 200 nA at one temperature
+     - The narrow-width threshold shift of the kit's HV NMOS makes the
+       current ratio of a 0.3 um finger to MN1's 2.75 um fingers 46 % of
+       its drawn ratio at typical and temperature dependent. Fingers wide
+       enough to track (1 um, within 5 %) need about 130 um of gate length
+       for a 0.7 % step.
+     - The step is taken from the mirror instead, as an equal split of
+       MP2 units, whose ratio holds over temperature and current.
+   * - The splitters' drain leakage, with their wells on vdd, added
+       0.5 mV to the bias at 5 nA, ff and 85 C
+     - About 5 pA per splitter of drain to well current at 3 V of reverse
+       bias, into gn, against 28 pA of current per splitter at 5 nA.
+     - The splitters share one well tied to their common source q, so their
+       leakage comes out of the split current and divides with it.
+   * - At 5 nA, ff and 85 C the bias sat 1.0 mV above its 50 nA value on
+       the schematic (0.43 mV on the extracted core), a term no single code
+       can null
+     - Impact ionisation in MN1, whose drain sat at gp, 3.4 V: 0.12 nA of
+       substrate current at 5 nA (2.3 %). MP4's drain to well current
+       (0.11 nA, bulk at vdd) added to gn as well.
+     - MN3 holds MN1's drain about 1.1 V below vdd, and MP3 and MP4 sit in
+       wells tied to their sources (MP6 did too at first, see below). The
+       offset fell to 0.28 mV on the schematic. MN1's fingers went from 2.75 to 2.805 um to centre
+       the bias again, because MN1's lower drain voltage moved it by
+       -0.5 mV.
+   * - The trim still put 22 pA more than its share into gn at 5 nA, ff
+       and 85 C (0.45 % of 5 nA)
+     - The splitters' drain leakage grows with their reverse bias, and the
+       steered drains sat at gn (0.3 V) while the dumped ones sat one PMOS
+       threshold up (about 1 V) behind PMOS dump switches.
+     - The dump is an NMOS diode (MX) that sits near gn's voltage, reached
+       through NMOS switches on the complement lines, which the shifters'
+       latches give for free. The nominal residual at fast moved from
+       +0.149 to -0.073 mV.
+   * - With the cascodes in wells on their sources, the injection bench
+       read -60 mV on det and 69 % of the photocurrent at the end of reset
+     - The wells float in power-down, and p2 sank to 0.1 V. At wake MP4
+       stayed off while MP2's few nA lifted p2 and its well, so gn was
+       starved after the preset's release.
+     - p2 and p5 are held at vdd in power-down by small PMOS clamps on
+       pd_hb, as gp is, and MP6 went back to a well on vdd. MP3 went back
+       to vdd for a while too, but then the operating points of the trim
+       search and the bias bench no longer converged directly and fell back
+       to transient ones, five times slower, so MP3's well is on p1 again.
+       A clamp on p1 was tried and removed, because it did not help.
+   * - The excursion bench prints no figures at fast: its dark frame ends
+       reset with 2.12 nA in the loop against the bench's 2 nA allowance
+       for a running loop (1.96 nA before the trim)
+     - With MP3's well on p1 and the trim's q settling slowly, the loop
+       in the dark sheds the preset's current more slowly. With MP3's well
+       on vdd the dark frame read 1.98 nA, but the trim search then took
+       five times longer, beyond the time CI allows.
+     - Open, on the pending list (wake_det_high). The bench's allowance was
+       not changed.
+   * - The trim's share reaches gn late after a wake at low current
+     - q is the common source of the splitters, whose gates (0.9 pF) sit on
+       vcasp. vcasp's fall at wake drags q about 0.4 V below its point,
+       and only MT's current (1 nA at 5 nA) lifts it back, over hundreds of
+       us at 5 nA and tens of us at 50 nA.
+       Until then A is lower by up to 3/26 and the bias by up to U_T
+       ln(26/23), about 3 mV.
+     - Open. A clamp that held q at vdd in power-down was tried: vcasp's
+       fall still dragged q below its point, and in the dark q's excess
+       charge kept 60 pA more in the loop at the end of reset, enough to
+       fail the excursion bench's check of a running loop at fast, so it
+       was removed. The loop_startup and injection rows still hold. A
+       preset of q from a replica, or smaller splitters behind a
+       thermometer decoder, would cut the delay.
+   * - A load on the first trim_clk edge after reset, or a lone load edge
+       in a frame with trim_clk stopped, changed the held code
+     - The chain reset to 0, and the load guard followed busy only on
+       trim_clk edges.
+     - The chain resets to code 16, and a running frame or reset closes
+       the guard at once.
+   * - The frame and linearity benches lost their figures once the trim
+       register joined the RTL
+     - d_cosim binds the first top module that Icarus reports, and the
+       column logic's top sorts ahead of the sequencer's wrapper.
+     - Both decks compile with -s sequencer_cosim.
+
+The row trimmed_bias (within 0.5 mV from 5 to 200 nA at the code found at
+test) is missed in the samples with the largest untrimmed bias. The
+pair's threshold mismatch gives a bias that stays fixed over temperature
+and current, while the trim's step scales with absolute temperature and
+grows 1.3 times from 50 to 200 nA, where MN1 is near moderate inversion.
+A code found at 27 C and 50 nA therefore leaves about half of that term
+at 85 C and 200 nA. Three attempts are recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Attempt
+     - Result
+   * - Narrow fingers beside MN1 and MN2, as first planned
+     - Rejected before it was drawn: the step moved 40 % over temperature
+       (first failure above).
+   * - The mirror split, searched at 50 nA (built)
+     - On the schematic with the earlier dump, 15 samples a corner: worst
+       +0.54 mV at typical, -0.51 mV at slow and +0.96 and -0.71 mV at
+       fast, the misses at 200 nA in the samples with the largest
+       untrimmed bias (fast sample 6, -1.91 mV untrimmed, code 26).
+   * - The same trim searched at 100 nA, or on the worst bias from 50 to
+       200 nA at 27 C
+     - Worked from the 45 samples' records (their sweeps at test and at the
+       corner, each code's bias moved by its measured step): -0.41 to
+       +0.41 mV at fast but -0.63 to +0.50 mV at slow, so no better, and
+       not built.

@@ -456,3 +456,159 @@ extracted core unless the table says otherwise.
      - Reset is 1.2 times the loop's 1 % time from the fall of pre at 5 nA
        at the fast corner: 25.4 us measured, 31 us (310 cycles) set.
      - sequencer testbench (reset length), frame timing in the datasheet
+
+6. Review of the trim plan
+--------------------------
+
+The plan's paragraphs on the detector-bias trim were reviewed by one
+reviewer who had no part in them (G3 to G6), together with the column-pitch
+plan's finding on the trim's wiring (H4). The built trim differs from the
+plan in one point: its step is an equal split of mirror units instead of
+narrow fingers beside the pair, because narrow fingers did not track
+temperature (design notes, section 9). The table gives each finding with
+what was built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G3
+     - A trim on MN1 alone moves det one way only, and 4 bits do not span
+       the range at -20 C.
+     - high
+     - Five bits in offset binary with the untrimmed channel at code 16,
+       so the trim moves det both ways (16 steps down, 15 up). The step is
+       0.2 mV at 27 C and 50 nA.
+     - trim_step and trimmed_bias rows (an edge code prints no figure)
+   * - G4
+     - Binary groups of small fingers are not monotonic in 45 samples.
+     - high
+     - The groups are made of identical splitters, 1.7 by 4 um each, whose
+       gates sit on vcasp and so add no load to the loop. The step at code
+       16 has a sigma of about 0.3 step. The trim is monotonic by matching,
+       not by construction: a thermometer decoder for 31 lines would add
+       about 250 devices to every channel transient, and 320 static devices
+       were measured to double the frame run.
+     - trim_monotonic row (worst DNL in every sample) and the planted
+       fault trim_lines_swapped
+   * - G5
+     - One code per corner hides the trim's temperature error, and the
+       85 C leakage breaks a tight row at 5 nA.
+     - high
+     - The search finds the code at 27 C and 3.3 V for each process and
+       sample, and judges it at the corner's own supply and temperature.
+       The largest 5 nA term at ff and 85 C was impact ionisation in MN1
+       and drain leakage of MP4 into gn, both cut at their source (MN3,
+       MP4 in a well on its source). The part of the offset that does not
+       scale with temperature (threshold mismatch of the pair) stays, and
+       it grows further at 200 nA, where the pair is in moderate inversion.
+     - trimmed_bias row
+   * - G6
+     - The trim register and its level shifters were outside every
+       power-down figure.
+     - medium
+     - The shifters are in the channel and counted by the power bench on
+       transistors. The register, simulated from the kit's standard-cell
+       netlist at ff and 85 C, draws 401 nA, four times the channel's
+       power-down limit, so it is not counted and stays open.
+     - power bench (shifters), trim register block bench (register)
+   * - H4
+     - A trim DAC drawn as its own leaf loads the loop.
+     - high
+     - The trim's devices sit in the core. Its only nets on the loop's
+       nodes are gp (MT's gates, 6 units) and gn (two splitter drains and
+       five small switches). The decoder is not needed, and the five
+       shifters form the leaf trim_ctrl.
+     - core extraction (gn and gp), datasheet settle case
+
+Once the trim worked on the schematic, one reader who had no part in it
+worked its failing cases: the range against mismatch and temperature, a
+code changed during a frame, and the chain's reset and load. The reader
+ran the trim search with 15 samples at each corner, transients of a code
+changed in a frame, and an own Icarus testbench of the register, all on
+the schematic. The findings and what was done follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The residual bias after trim reached +0.96 mV (fast, sample 6,
+       200 nA) and -0.71 mV (fast, sample 13). The untrimmed bias of
+       sample 6 stays at -1.91 mV from -20 to 85 C and from 5 to 200 nA,
+       so it is threshold mismatch of the pair, while the trim's step
+       scales with absolute temperature and grows 1.3 times from 50 to
+       200 nA as MN1 leaves weak inversion.
+     - high
+     - Open. The residual is about half of the untrimmed threshold term at
+       85 C and 200 nA, so the row needs less pair mismatch or a pair in
+       weak inversion at 200 nA, both at the cost of the loop's speed
+       (design notes, section 9).
+     - trimmed_bias row, on the pending list
+   * - T2
+     - A lone load edge with trim_clk stopped changed the code in a frame,
+       because the hold synchroniser moves only on trim_clk. A code step
+       in the integration moved the charge by 2.5 %.
+     - high
+     - A running frame or reset clears the load guard at once, and it
+       opens on the second trim_clk edge after both have gone.
+     - trim register testbench (lone load in a frame)
+   * - T3
+     - The register draws 390 to 401 nA at ff, 1.32 V and 85 C.
+     - high
+     - Open, as G6.
+     - trim register block bench, on the pending list
+   * - T4
+     - At 5 nA, ff and 85 C the trim put 22 pA more than its share into
+       gn (0.45 % of 5 nA against a budget of 0.2 %).
+     - medium
+     - The splitters' drain leakage depends on their drain voltage, which
+       was 0.3 V in gn and about 1 V in the dump. The dump is now an NMOS
+       diode near gn's voltage, reached through NMOS switches on the
+       complement lines, and the nominal residual at fast moved from
+       +0.149 to -0.073 mV on the schematic.
+     - trimmed_bias row
+   * - T5
+     - The mean step is at most 0.242 mV at 85 C, but single steps reach
+       0.26 to 0.36 mV in the fast samples.
+     - medium
+     - The row judges the mean step. The largest step is printed as well
+       (trim_step_max_mv), because binary groups of matched splitters
+       leave each step within its matching, not exactly equal.
+     - trim bench figures
+   * - T6
+     - A load on the first edge after reset loaded code 0, the lowest
+       bias, instead of the untrimmed code.
+     - medium
+     - The chain resets to code 16 too, and the load guard stays closed
+       until the second trim_clk edge after reset.
+     - trim register testbench (load on the first edge after reset)
+   * - T7
+     - A refused load is silent, because trim_out shows the chain, not the
+       held code.
+     - low
+     - Not changed. The datasheet says that codes are written between
+       frames.
+     - none
+   * - T8
+     - The range is lopsided, +2.62 mV above code 16 and -3.08 mV below,
+       at 27 C and 50 nA.
+     - low
+     - Not changed. Every sample found its code with at least 5 codes to
+       spare.
+     - trimmed_bias row (an edge code prints no figure)
+   * - T9
+     - Without vdd_logic the shifters settle near code 0.
+     - low
+     - Not changed, because the register drives the pins before a frame.
+     - none

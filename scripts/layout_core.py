@@ -42,22 +42,32 @@ TEXT         = 25
 # the row, so that no two fingers share a source or drain and all see the same
 # edges.
 
-NMOS_L        = 10.0
-PMOS_W        = 1.7
-PMOS_L        = 1.5
-SWITCH_W      = 0.3
-SWITCH_L      = 0.45
-NMOS_PITCH    = 11.0
-PMOS_PITCH    = 2.5
-OUTPUT_PITCH  = 2.8      # rows of the MP6 columns
-OUTPUT_ROWS   = 15
-SWITCH_PITCH  = 1.8
-TRACK_PITCH   = 1.0
-TRUNK_PITCH   = 1.5
-ROW_X         = 15.0
-CAP_SIDE      = 31.56
-VMIM_PITCH    = 1.26
-STACK_STEP    = 2.0      # cap and cap_b stacks, right of the switches
+NMOS_L          = 10.0
+MN3_W           = 5.0
+MN3_L           = 1.0
+PMOS_W          = 1.7
+PMOS_L          = 1.5
+SPLITTER_L      = 4.0
+SWITCH_W        = 0.3
+SWITCH_L        = 0.45
+DIODE_W         = 1.2
+DIODE_L         = 10.0
+CLAMP_W         = 0.5
+CLAMP_L         = 1.0
+NMOS_PITCH      = 11.0
+MN3_PITCH       = 2.0
+CLAMP_PITCH     = 2.0
+PMOS_PITCH      = 2.5
+SPLITTER_PITCH  = 5.0
+OUTPUT_PITCH    = 2.8      # rows of the MP6 columns
+OUTPUT_ROWS     = 15
+SWITCH_PITCH    = 1.8
+TRACK_PITCH     = 1.0
+TRUNK_PITCH     = 1.5
+ROW_X           = 15.0
+CAP_SIDE        = 31.56
+VMIM_PITCH      = 1.26
+STACK_STEP      = 2.0      # cap and cap_b stacks, right of the switches
 
 # ------------------------------------------------------------------------------
 # Rule values (um), SG13G2 Open Source Layout Rules, sections 5 and 6.11
@@ -80,70 +90,118 @@ TIE_WIDTH     = 0.60
 TIE_GAP       = 0.70
 WELL_MARGIN   = 1.00     # NW.c1 and NW.e1 ask 0.62
 WELL_SPACE    = 1.40     # NW.d1 asks 0.62
+WELL_GAP      = 1.80     # NW.b1, wells on different nets
 
 # ------------------------------------------------------------------------------
 # Devices and finger patterns
 # ------------------------------------------------------------------------------
 
-# Unit fingers of the two PMOS arrays, top row first, before a dummy is added
-# at each end of every row. The mirror table is point-symmetric about its
-# centre, so the centroid of every device lies there. The cascodes' mismatch
-# hardly moves their current, so MP3 and MP4 each take rows of their own, and
-# the gp and gn tracks run only through those rows.
+# Unit fingers of the PMOS arrays, top row first, before a dummy is added at
+# each end of every row. The mirror table is point-symmetric about its centre
+# cell, so the centroid of every device lies there. Its two inner dummies sit
+# at row ends, clear of the gp poly bar.
 #
-#   letter   mirror array   fingers   cascode array   fingers
-#   A        MP1            30        MP3             30
-#   B        MP2            26        MP4             26
-#   C        MP5            30        -
-#   D        dummy          2         dummy           8
+#   letter   mirror array   fingers
+#   A        MP1            30
+#   B        MP2            23
+#   T        MT             6
+#   C        MP5            30
+#   D        dummy          2
 MIRROR_ROWS = (
-    "C A B C A B C A B C A",
-    "A B C A B C A B C A B",
-    "D C A B C A B C A B C",
-    "C A B C A B C A B C A",
-    "A C B A C B A C B A C",
-    "C B A C B A C B A C D",
-    "B A C B A C B A C B A",
-    "A C B A C B A C B A C",
+    "D C A B A C B A B C T C A",
+    "C T C A B A C B C A B A B",
+    "B C A C A C A C A B C B A",
+    "C A B A C T B T C A B A C",
+    "A B C B A C A C A C A C B",
+    "B A B A C B C A B A C T C",
+    "A C T C B A B C A B A C D",
 )
-CASCODE_ROWS = (
-    "D D D B B B B B",
+
+# MP4 (B) and MP3 (A) have wells of their own, each tied to its source.
+# Both are plain blocks, with MP4 next to the pair to keep gn short.
+# Their gates share a poly bar, as the mirror's do, so vcasp's track in their
+# rows is a stub.
+MP4_ROWS = (
+    "D B B B B B B B",
     "B B B B B B B B",
     "B B B B B B B B",
-    "B B B B B D D D",
+)
+MP3_ROWS = (
     "D A A A A A A A",
     "A A A A A A A A",
     "A A A A A A A A",
     "A A A A A A A D",
 )
 
-# The mismatch of a cascode hardly moves its current, so MP6 stays out of both
+# Splitter units by drain: 0 to 4 for d0 to d4, G for gn and S for dump.
+# Every group but d0 and S is point-symmetric about the centre of the table,
+# and those two share its centre column. Each row uses five drains.
+SPLITTER_ROWS = (
+    "4 2 4 3 S 3 4 1 4",
+    "3 4 G 4 0 4 2 4 3",
+    "3 4 2 4 S 4 G 4 3",
+    "4 1 4 3 S 3 4 2 4",
+)
+
+# The mismatch of a cascode hardly moves its current, so MP6 stays out of the
 # arrays and sits by the select switch to keep pout short. Its 30 fingers
 # stand in two columns of 15.
 OUTPUT = (("p5", "vcasp", "pout"), ("pout", "vcasp", "p5"))
 
-# Dummy fingers (D) are off, with every terminal on the supply of their well
-MIRROR = {"A": ("vdd", "gp", "p1"), "B": ("vdd", "gp", "p2"), "C": ("vdd", "gp", "p5"), "D": ("vdd",) * 3}
-CASCODE = {"A": ("p1", "vcasp", "gp"), "B": ("p2", "vcasp", "gn"), "D": ("vdd",) * 3}
+# Dummy fingers (D) are off, with every terminal on the net of their well
+MIRROR = {"A": ("vdd", "gp", "p1"), "B": ("vdd", "gp", "p2"), "T": ("vdd", "gp", "q"),
+          "C": ("vdd", "gp", "p5"), "D": ("vdd",) * 3}
+MP4 = {"B": ("p2", "vcasp", "gn"), "D": ("p2",) * 3}
+MP3 = {"A": ("p1", "vcasp", "gp"), "D": ("p1",) * 3}
+BITS = range(5)
+SPLITTER = {str(bit): ("q", "vcasp", f"d{bit}") for bit in BITS}
+SPLITTER.update({"G": ("q", "vcasp", "gn"), "S": ("q", "vcasp", "dump"), "D": ("q",) * 3})
 
 # MN1 (A) and MN2 (B), mirrored about the centre of the row. MN1's fingers
-# are 10 % wider, which centres the detector bias.
+# are 12 % wider, which centres the detector bias. MN3 stands left of the
+# row, under the gp trunk.
 NMOS_ROW = "D A B B A A B B A D"
-PAIR = {"A": ("det", "gn", "gp"), "B": ("vss", "gn", "gn"), "D": ("vss",) * 3}
-PAIR_W = {"A": 2.75, "B": 2.5, "D": 2.5}
+PAIR = {"A": ("det", "gn", "gd"), "B": ("vss", "gn", "gn"), "D": ("vss",) * 3}
+PAIR_W = {"A": 2.805, "B": 2.5, "D": 2.5}
+MN3 = (("gd", "vcasp", "gp"), ("gp", "vcasp", "gd"))
 
 # Select and reset switches
 SWITCHES = (("pout", "sel_h", "cap"), ("cap", "rst_h", "cap_b"))
 
-# Metal2 tracks of each channel, bottom first
-MIRROR_TRACKS  = ("p1", "p2", "p5", "vdd", "gp")
-CASCODE_TRACKS = ("vcasp", "vdd", "gn", "p2", "p1", "gp")
-NMOS_TRACKS    = ("vss", "gp", "det", "gn")
-SWITCH_TRACKS  = ("cap", "cap_b", "rst_h", "sel_h")
+# Trim switches and the dump diode MX, all in the substrate
+DUMPS = tuple((f"d{bit}", f"trim_n{bit}", "dump") for bit in BITS)
+STEERS = tuple((f"d{bit}", f"trim_b{bit}", "gn") for bit in BITS)
+DIODE = (("vss", "dump", "dump"),)
 
-# Metal3 trunks at the left edge, left first, and those that carry a port
-TRUNKS = ("vdd", "p5", "p2", "p1", "gp", "vcasp", "gn", "det", "vss")
+# Power-down clamps MC2 and MC5, which hold the cascode sources p2 and p5
+# at vdd. Their channel repeats the mirror's lowest one, with pd_hb
+# in place of gp, so their drains and sources lie on the mirror's own tracks.
+CLAMP = (("p2", "pd_hb", "vdd"), ("p5", "pd_hb", "vdd"))
+
+# Metal2 tracks of each channel, bottom first. A splitter row keeps only the
+# tracks it uses, seven in every row, so the row pitch stays even. gn and gp
+# take the top track, and in the arrays and the pair's channel the track
+# below stops short of theirs (the vcasp stub, q, or MN3's gp and vcasp).
+MIRROR_TRACKS   = ("p1", "p2", "p5", "vdd", "q", "gp")
+MP4_TRACKS      = ("p2", "vcasp", "gn")
+MP3_TRACKS      = ("p1", "vcasp", "gp")
+NMOS_TRACKS     = ("vss", "gd", "det", "gp", "vcasp", "gn")
+SWITCH_TRACKS   = ("cap", "cap_b", "rst_h", "sel_h")
+CLAMP_TRACKS    = MIRROR_TRACKS[:-1] + ("pd_hb",)
+SPLITTER_TRACKS = ("q", "dump", "d0", "d1", "d2", "d3", "d4", "vcasp", "gn")
+TRIM_PORTS      = tuple(f"trim_{side}{bit}" for side in "bn" for bit in BITS)
+TRIM_TRACKS     = TRIM_PORTS + ("vss", "dump", "d0", "d1", "d2", "d3", "d4", "gn")
+
+# Metal3 trunks at the left edge, left first, and those that carry a port.
+# gn and gp stand between trunks that end low, and gp's is nearest the
+# arrays, which keeps its tracks short.
+TRUNKS = ("vdd", "p5", "p2", "p1", "vcasp", "det", "gn", "vss", "gp")
 TRUNK_PORTS = ("vdd", "vss", "det", "gn", "gp", "vcasp")
+
+# Trunks of the trim block: q and vcasp left of the splitters, from the mirror
+# and the seam, and the rest on their right, where gn and vss drop to the pair
+TRIM_LEFT = ("vcasp", "q")
+TRIM_RIGHT = ("gn", "d4", "d3", "d2", "d1", "d0", "dump", "vss")
 
 
 def snap(value):
@@ -154,14 +212,22 @@ def centred(centre, count, step):
     return [centre + (i - (count - 1) / 2) * step for i in range(count)]
 
 
-def array_right(rows):
-    return ROW_X + (len(rows[0].split()) + 1) * PMOS_PITCH + PMOS_L + 2 * DIFF_END
+def row_right(x, rows, pitch=PMOS_PITCH, length=PMOS_L):
+    return x + (len(rows[0].split()) + 1) * pitch + length + 2 * DIFF_END
+
+
+# Fingers alternate in direction, and each one in the upper half faces the
+# other way from its point image. In a table with a centre cell the plain
+# alternation would turn both fingers of a pair the same way.
+def facing(index, count):
+    return index % 2 if 2 * index < count else 1 - facing(count - 1 - index, count)
 
 
 class Core:
     def __init__(self):
         self.cell = gdstk.Cell("cmi_core")
-        self.junctions = {net: [] for net in TRUNKS}
+        self.left = {net: 0.75 + i * TRUNK_PITCH for i, net in enumerate(TRUNKS)}
+        self.junctions = {}
 
     # --------------------------------------------------------------------------
     # Shapes
@@ -183,6 +249,9 @@ class Core:
     def label(self, net, layer, x, y):
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
 
+    def join(self, net, x, y):
+        self.junctions.setdefault((net, x), []).append(y)
+
     # --------------------------------------------------------------------------
     # Transistor finger on its own Activ island, gate contacts below it
     # --------------------------------------------------------------------------
@@ -203,9 +272,11 @@ class Core:
                 self.square(CONT, cx, gate_y, CONT_SIZE)
             self.box(METAL1, columns[0] - 0.13, gate_y - 0.13, columns[-1] + 0.13, gate_y + 0.13)
 
+        # Contacts are centred on the grid, since MN1's 2.805 um strip has its
+        # middle between grid points and the rounding would merge two into a bar.
         strips = (x + 0.15, x + island - 0.15)
         for sx in strips:
-            for cy in centred(y + width / 2, int((width - 0.30) / CONT_STEP) + 1, CONT_STEP):
+            for cy in centred(snap(y + width / 2), int((width - 0.30) / CONT_STEP) + 1, CONT_STEP):
                 self.square(CONT, sx, cy, CONT_SIZE)
         return [(strips[0], y + width, left), (gate_x, gate_y, gate), (strips[1], y + width, right)]
 
@@ -220,10 +291,11 @@ class Core:
     # A net with no track in the channel is left on its strip, to be joined
     # from above (pout at the select switch).
     # width is one value for the row or one per finger
+    # Each track runs to the trunk of its net in every set of trunks given.
     # Gates on the bus net are joined by a poly bar below the fingers, and
     # only the first of them drops to its track. This keeps gp's Metal2 out
     # of the mirror rows.
-    def row(self, x, base, width, length, fingers, tracks, pitch, reach=None, bus=None):
+    def row(self, x, base, width, length, fingers, tracks, pitch, reach=None, bus=None, trunks=None):
         level = self.levels(base, tracks)
         bottom = base + 0.5 + (len(tracks) - 1) * TRACK_PITCH + 1.0
         widths = width if isinstance(width, (list, tuple)) else [width] * len(fingers)
@@ -241,9 +313,10 @@ class Core:
 
         for net, xs in span.items():
             xs = xs + list((reach or {}).get(net, ()))
-            if net in self.junctions:
-                xs.append(self.trunk_x(net))
-                self.junctions[net].append(level[net])
+            for side in trunks or (self.left,):
+                if net in side:
+                    xs.append(side[net])
+                    self.join(net, side[net], level[net])
             self.box(METAL2, min(xs) - 0.25, level[net] - BUS_WIDTH / 2, max(xs) + 0.25, level[net] + BUS_WIDTH / 2)
         if len(on_bus) > 1:
             self.box(GATPOLY, x + on_bus[0] * pitch + DIFF_END, bottom - HEAD,
@@ -254,27 +327,27 @@ class Core:
     # Well and substrate ties
     # --------------------------------------------------------------------------
 
-    def tie(self, x1, x2, base, net):
+    def tie(self, x1, x2, base, net, side=None):
         y1, y2 = base + 0.3, base + 0.9
         self.box(ACTIV, x1, y1, x2, y2)
         if net == "vss":
             self.box(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
         for cx in centred((x1 + x2) / 2, int((x2 - x1 - 0.3) / 1.0) + 1, 1.0):
             self.square(CONT, cx, base + 0.6, CONT_SIZE)
-        trunk = self.trunk_x(net)
-        self.box(METAL1, trunk - 0.2, y1 + 0.05, x2, y2 - 0.05)
+        trunk = (side or self.left)[net]
+        self.box(METAL1, min(x1, trunk - 0.2), y1 + 0.05, max(x2, trunk + 0.2), y2 - 0.05)
         self.via([(VIA1, METAL2), (VIA2, None)], trunk, base + 0.6)
-        self.junctions[net].append(base + 0.6)
+        self.join(net, trunk, base + 0.6)
         return base + 1.2
 
     # Tie that carries its net along itself, with no trunk of its own
-    def strip(self, x1, y1, x2, y2, net, bare=0.0):
+    def strip(self, x1, y1, x2, y2, net):
         upright = y2 - y1 > x2 - x1
         self.box(ACTIV, x1, y1, x2, y2)
         if net == "vss":
             self.box(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
         if upright:
-            for cy in centred((y1 + y2 - bare) / 2, int((y2 - y1 - bare - 0.3) / 1.0) + 1, 1.0):
+            for cy in centred((y1 + y2) / 2, int((y2 - y1 - 0.3) / 1.0) + 1, 1.0):
                 self.square(CONT, (x1 + x2) / 2, cy, CONT_SIZE)
         else:
             for cx in centred((x1 + x2) / 2, int((x2 - x1 - 0.3) / 1.0) + 1, 1.0):
@@ -282,29 +355,31 @@ class Core:
         self.box(METAL1, x1, y1, x2, y2)
 
     # --------------------------------------------------------------------------
-    # PMOS array: eight rows in an n-well
+    # PMOS array: rows in an n-well of its own
     # --------------------------------------------------------------------------
 
     # Ties run below, between and above the two halves, which keeps every P+
-    # Activ within the 20 um of LU.a (section 7.2). Fingers alternate in
-    # direction, counted along the rows, so each device has as many sources on
-    # the left as on the right.
-    # The ties and the well may reach further right than the fingers, to
-    # meet the ties that climb beside MP6.
-    def array(self, base, rows, devices, tracks, reach=0.0, bus=None):
-        right = max(array_right(rows), reach)
+    # Activ within the 20 um of LU.a (section 7.2). The ties go to the well's
+    # net on the first set of trunks.
+    def array(self, x, base, rows, devices, tracks, well, pitch=PMOS_PITCH, length=PMOS_L,
+              bus=None, trunks=None, sparse=False):
+        trunks = trunks or (self.left,)
+        right = row_right(x, rows, pitch, length)
         start = base
-        base = self.tie(ROW_X, right, base + WELL_MARGIN - 0.3, "vdd")
+        base = self.tie(x, right, base + WELL_MARGIN - 0.3, well, trunks[0])
+        count = len(rows) * (len(rows[0].split()) + 2)
         for number, pattern in enumerate(reversed(rows)):
             letters = ["D"] + pattern.split() + ["D"]
-            fingers = [devices[letter] if (number * len(letters) + column) % 2 else devices[letter][::-1]
+            fingers = [devices[letter] if facing(number * len(letters) + column, count) else devices[letter][::-1]
                        for column, letter in enumerate(letters)]
-            bottom, base = self.row(ROW_X, base, PMOS_W, PMOS_L, fingers, tracks, PMOS_PITCH, bus=bus)
-            self.box(PSD, ROW_X - 0.3, bottom - HEAD - 0.1, right + 0.3, bottom + PMOS_W + 0.4)
+            used = {net for nets in fingers for net in nets}
+            row_tracks = [net for net in tracks if net in used] if sparse else tracks
+            bottom, base = self.row(x, base, PMOS_W, length, fingers, row_tracks, pitch, bus=bus, trunks=trunks)
+            self.box(PSD, x - 0.3, bottom - HEAD - 0.1, right + 0.3, bottom + PMOS_W + 0.4)
             if number == len(rows) // 2 - 1:
-                base = self.tie(ROW_X, right, base, "vdd")
-        base = self.tie(ROW_X, right, base, "vdd") + WELL_MARGIN - 0.3
-        self.box(NWELL, ROW_X - WELL_MARGIN, start, right + WELL_MARGIN, base)
+                base = self.tie(x, right, base, well, trunks[0])
+        base = self.tie(x, right, base, well, trunks[0]) + WELL_MARGIN - 0.3
+        self.box(NWELL, x - WELL_MARGIN, start, right + WELL_MARGIN, base)
         return base
 
     # --------------------------------------------------------------------------
@@ -314,8 +389,10 @@ class Core:
     # The right column is mirrored, so each row's two drain strips face each
     # other across the 0.32 um gap and a Metal1 strap over both carries pout
     # straight down to the select switch. Sources and gates rise to their
-    # Metal2 bars above the block, and pout crosses no other wire.
-    def output(self, x, y, switch_y, bars, tie_top):
+    # Metal2 bars above the block, and pout crosses no other wire. The side
+    # ties rise in Metal1 over the bars to the mirror's lowest tie, which
+    # brings vdd, so the two wells stay apart.
+    def output(self, x, y, switch_y, bars, trunks, tie_y):
         island = PMOS_L + 2 * DIFF_END
         right = x + PMOS_PITCH + island
         for number in range(OUTPUT_ROWS):
@@ -329,6 +406,13 @@ class Core:
         self.box(METAL1, x + island - 0.23, y, x + PMOS_PITCH + 0.23, top)
         self.box(METAL1, pout_x - 0.08, switch_y, pout_x + 0.08, y + 0.1)
 
+        # side ties up to the mirror's vdd tie
+        sides = (x - TIE_GAP - TIE_WIDTH, right + TIE_GAP)
+        for tie_x in sides:
+            self.strip(tie_x, y, tie_x + TIE_WIDTH, top, "vdd")
+            self.box(METAL1, tie_x, top, tie_x + TIE_WIDTH, tie_y)
+        self.box(NWELL, sides[0] - WELL_MARGIN, y - WELL_MARGIN, sides[1] + TIE_WIDTH + WELL_MARGIN, top + WELL_MARGIN)
+
         # sources and gates up to their bars
         gate_bottom = y - HEAD_CONT - CONT_SIZE / 2 - 0.13
         straps = [("p5", x + 0.15, y, 0.08), ("p5", right - 0.15, y, 0.08)]
@@ -338,16 +422,12 @@ class Core:
             self.via([(VIA1, None)], sx, bars[net])
             self.square(METAL1, sx, bars[net], VIA_PAD)
         for net, level in bars.items():
-            far = max(sx for name, sx, _, _ in straps if name == net)
-            self.box(METAL2, self.trunk_x(net) - 0.25, level - BUS_WIDTH / 2, far + 0.25, level + BUS_WIDTH / 2)
-            self.junctions[net].append(level)
-
-        # Side ties up into the mirror array's lowest tie, which brings vdd.
-        # Their contacts stop 1 um short of it to keep Cnt.b.
-        for tie_x in (x - TIE_GAP - TIE_WIDTH, right + TIE_GAP):
-            self.strip(tie_x, y, tie_x + TIE_WIDTH, tie_top, "vdd", bare=1.0)
-        self.box(NWELL, x - TIE_GAP - TIE_WIDTH - WELL_MARGIN, y - WELL_MARGIN,
-                 right + TIE_GAP + TIE_WIDTH + WELL_MARGIN, tie_top)
+            xs = [sx for name, sx, _, _ in straps if name == net]
+            for side in trunks:
+                if net in side:
+                    xs.append(side[net])
+                    self.join(net, side[net], level)
+            self.box(METAL2, min(xs) - 0.25, level - BUS_WIDTH / 2, max(xs) + 0.25, level + BUS_WIDTH / 2)
         return top
 
     # --------------------------------------------------------------------------
@@ -383,40 +463,48 @@ class Core:
     # Metal3 trunks that join the channels
     # --------------------------------------------------------------------------
 
-    def trunk_x(self, net):
-        return 0.75 + TRUNKS.index(net) * TRUNK_PITCH
-
     def trunks(self):
-        for net, levels in self.junctions.items():
-            x = self.trunk_x(net)
+        for (net, x), levels in self.junctions.items():
             self.box(METAL3, x - TRUNK_WIDTH / 2, min(levels) - 0.3, x + TRUNK_WIDTH / 2, max(levels) + 0.3)
             for y in levels:
                 self.square(VIA2, x, y, VIA_SIZE)
-            if net in TRUNK_PORTS:
+            if net in TRUNK_PORTS and x == self.left[net]:
                 self.label(net, METAL3, x, min(levels))
 
 
 # ------------------------------------------------------------------------------
-# Floorplan: NMOS pair with the cascode array over it, capacitor, switches and
-# MP6 in a column on the right, mirror array across the top
+# Floorplan: NMOS pair with the cascode groups over it, capacitor, switches and
+# MP6 in a column right of them, mirror array across the top, trim block on
+# the right over the pair's end
 # ------------------------------------------------------------------------------
 
 def build():
     core = Core()
+    mn3_x = ROW_X - 2 * MN3_PITCH
     nmos_right = ROW_X + 9 * NMOS_PITCH + NMOS_L + 2 * DIFF_END
-    output_x = array_right(CASCODE_ROWS) + 2 * WELL_MARGIN + TIE_GAP + TIE_WIDTH
-    output_right = output_x + PMOS_PITCH + PMOS_L + 2 * DIFF_END
+    cascode_right = row_right(ROW_X, MP3_ROWS)
+    output_x = cascode_right + 2 * WELL_MARGIN + TIE_GAP + TIE_WIDTH + WELL_GAP
     pout_x = output_x + (PMOS_L + 2 * DIFF_END + PMOS_PITCH) / 2
     switch_x = pout_x - 0.15
 
-    # NMOS pair over one channel, substrate ties below and above
+    # The splitters stand right of the mirror's well, with q and vcasp on
+    # their left and the trim trunks on their right.
+    splitter_x = row_right(ROW_X, MIRROR_ROWS) + 2 * WELL_MARGIN + WELL_GAP
+    splitter_right = row_right(splitter_x, SPLITTER_ROWS, SPLITTER_PITCH, SPLITTER_L)
+    trim = {net: splitter_x - 3.0 + i * TRUNK_PITCH for i, net in enumerate(TRIM_LEFT)}
+    trim.update({net: splitter_right + 2.0 + i * TRUNK_PITCH for i, net in enumerate(TRIM_RIGHT)})
+    edge = max(nmos_right, trim["vss"]) + 1.0
+
+    # NMOS pair and MN3 over one channel, substrate ties below and above
     base = core.tie(ROW_X, nmos_right, 0.0, "vss")
     fingers = [PAIR[letter] if column < 5 else PAIR[letter][::-1]
                for column, letter in enumerate(NMOS_ROW.split())]
     widths = [PAIR_W[letter] for letter in NMOS_ROW.split()]
-    _, top = core.row(ROW_X, base, widths, NMOS_L, fingers, NMOS_TRACKS, NMOS_PITCH)
-    tie_x = array_right(CASCODE_ROWS) + WELL_MARGIN + TIE_GAP
-    nmos_top = core.tie(ROW_X, tie_x + TIE_WIDTH, top, "vss")
+    _, top = core.row(ROW_X, base, widths, NMOS_L, fingers, NMOS_TRACKS, NMOS_PITCH, {"gd": [mn3_x]},
+                      trunks=(core.left, {"gn": trim["gn"], "vss": trim["vss"]}))
+    _, mn3_top = core.row(mn3_x, base, MN3_W, MN3_L, MN3, NMOS_TRACKS, MN3_PITCH)
+    tie_x = cascode_right + WELL_MARGIN + TIE_GAP
+    nmos_top = core.tie(ROW_X, tie_x + TIE_WIDTH, max(top, mn3_top), "vss")
 
     # The capacitor sits above the pair's row, under the switches, so that
     # its plates cover none of the pair's tracks.
@@ -441,24 +529,66 @@ def build():
     core.strip(tie_x, nmos_top - 0.35, tie_x + TIE_WIDTH, switch_y + SWITCH_W, "vss")
     core.strip(tie_x + TIE_WIDTH, switch_y + SWITCH_W - TIE_WIDTH, switch_x - 0.5, switch_y + SWITCH_W, "vss")
 
-    # Cascode array over the NMOS pair and MP6 over the switches. The vcasp and
-    # p5 bars run to their trunks in the seam above both.
-    cascode_top = core.array(nmos_top + 1.5, CASCODE_ROWS, CASCODE, CASCODE_TRACKS)
+    # Cascode groups over the NMOS pair, each in its own well
+    mp4_top = core.array(ROW_X, nmos_top + 1.5, MP4_ROWS, MP4, MP4_TRACKS, "p2", bus="vcasp")
+    cascode_top = core.array(ROW_X, mp4_top + WELL_GAP, MP3_ROWS, MP3, MP3_TRACKS, "p1", bus="vcasp")
+
+    # MP6 over the switches. The vcasp and p5 bars run to their trunks in the
+    # seam between its well and the mirror's.
     output_y = switch_y + SWITCH_W + WELL_SPACE + WELL_MARGIN
     output_top = output_y + (OUTPUT_ROWS - 1) * OUTPUT_PITCH + PMOS_W
-    seam = max(cascode_top, output_top + 1.0)
-    mirror_start = seam + 1.0
+    seam = max(cascode_top, output_top + WELL_MARGIN)
     bars = {"vcasp": seam + 0.3, "p5": seam + 1.0}
-    core.output(output_x, output_y, switch_y, bars, mirror_start + WELL_MARGIN + 0.6)
-    core.box(NWELL, ROW_X - WELL_MARGIN, cascode_top - 0.1, output_x, mirror_start + 0.1)
+    tie_base = seam + WELL_GAP + WELL_MARGIN - 0.3
+    core.output(output_x, output_y, switch_y, bars, (core.left, {"vcasp": trim["vcasp"]}), tie_base + 0.6)
 
-    tie_reach = output_right + TIE_GAP + TIE_WIDTH
-    top = core.array(mirror_start, MIRROR_ROWS, MIRROR, MIRROR_TRACKS, tie_reach, bus="gp")
+    top = core.array(ROW_X, seam + WELL_GAP, MIRROR_ROWS, MIRROR, MIRROR_TRACKS, "vdd", bus="gp",
+                     trunks=(core.left, {"q": trim["q"]}))
+
+    # The clamps stand right of the q trunk in a bay of the mirror's well, on
+    # the level of its lowest row, whose tie is drawn out under them. Their
+    # tracks continue the mirror's, so p1, p2 and p5 gain 14 to 20 um of
+    # Metal2. A well of their own would need a vdd trunk on the right.
+    mirror_right = row_right(ROW_X, MIRROR_ROWS)
+    clamp_x = splitter_x
+    clamp_right = clamp_x + (len(CLAMP) - 1) * CLAMP_PITCH + CLAMP_L + 2 * DIFF_END
+    core.strip(mirror_right, tie_base + 0.3, clamp_right, tie_base + 0.9, "vdd")
+    clamp_bottom, clamp_top = core.row(clamp_x, tie_base + 1.2, CLAMP_W, CLAMP_L, CLAMP, CLAMP_TRACKS, CLAMP_PITCH,
+                                       {"pd_hb": [edge - 0.25]}, trunks=(core.left, {"q": trim["q"]}))
+    core.box(PSD, clamp_x - 0.3, clamp_bottom - HEAD - 0.1, clamp_right + 0.3, clamp_top)
+    core.box(NWELL, mirror_right, seam + WELL_GAP, clamp_right + WELL_MARGIN, clamp_top + WELL_MARGIN)
+    core.label("pd_hb", METAL2, edge - 0.3, core.levels(tie_base + 1.2, CLAMP_TRACKS)["pd_hb"])
+
+    # Splitters in the q well, above the capacitor's top edge
+    splitter_y = switch_base
+    core.array(splitter_x, splitter_y, SPLITTER_ROWS, SPLITTER, SPLITTER_TRACKS, "q", SPLITTER_PITCH,
+               SPLITTER_L, bus="vcasp", trunks=(trim,), sparse=True)
+
+    # Trim switches under the splitters' right end, steering switches
+    # rightmost to keep gn short, then the dumps and MX. They share one
+    # channel whose trim_b and trim_n tracks run out to the cell's edge, with
+    # a substrate tie below. MX is the tallest finger, so it sets the row's
+    # clearance to the q well. Its top edge is 19 um above the tie, so one
+    # more track in this channel would break LU.b (20 um).
+    trim_bottom = splitter_y - WELL_SPACE - DIODE_W
+    trim_base = trim_bottom - 1.5 - (len(TRIM_TRACKS) - 1) * TRACK_PITCH
+    steer_x = splitter_right - 4 * SWITCH_PITCH - SWITCH_L - 2 * DIFF_END
+    dump_x = steer_x - 5 * SWITCH_PITCH
+    diode_x = dump_x - NMOS_PITCH
+    core.tie(diode_x, splitter_right, trim_base - 1.2, "vss", trim)
+
+    ports = {net: [edge - 0.25] for net in TRIM_PORTS}
+    core.row(diode_x, trim_base, DIODE_W, DIODE_L, DIODE, TRIM_TRACKS, NMOS_PITCH, trunks=(trim,))
+    core.row(dump_x, trim_base, SWITCH_W, SWITCH_L, DUMPS, TRIM_TRACKS, SWITCH_PITCH, ports, trunks=(trim,))
+    core.row(steer_x, trim_base, SWITCH_W, SWITCH_L, STEERS, TRIM_TRACKS, SWITCH_PITCH, ports, trunks=(trim,))
+
+    level = core.levels(trim_base, TRIM_TRACKS)
+    for net in TRIM_PORTS:
+        core.label(net, METAL2, edge - 0.3, level[net])
     core.trunks()
 
     # Every device is a thick-oxide one, so one ThickGateOx box covers them all
-    right = max(array_right(MIRROR_ROWS), tie_reach, cap_x + CAP_SIDE, nmos_right)
-    core.box(THICK_OXIDE, ROW_X - 1.0, -1.0, right + 1.0, top)
+    core.box(THICK_OXIDE, mn3_x - 1.0, -1.0, edge, top)
     return core.cell
 
 

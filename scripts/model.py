@@ -18,6 +18,18 @@ import measure  # noqa: E402
 ELECTRON = measure.ELECTRON
 KELVIN = 273.15
 
+# MT, 6 units of MP2, is split into 36 parts. Bit k of the code steers 2^k
+# parts into gn, 2 parts always reach gn, and MP1 has 30 units, so
+# A(code) = (23 + (2 + code) / 6) / 30.
+COPY_UNITS = 23
+TRIM_UNITS = 6
+TRIM_PARTS = 36
+FIXED_PARTS = 2
+MIRROR_UNITS = 30
+CODES = 32
+RESET_CODE = 16
+TRIM_CURRENT = 50e-9
+
 
 class ModelError(Exception):
     pass
@@ -75,6 +87,13 @@ class Noise:
 
 
 @dataclass(frozen=True)
+class Trim:
+    codes: tuple              # codes of the bias sweeps, lowest, reset and highest
+    currents_a: tuple
+    bias_v: tuple             # detector bias, one row per code, one column per current
+
+
+@dataclass(frozen=True)
 class Parameters:
     corner: str
     temp_c: float
@@ -84,10 +103,11 @@ class Parameters:
     follower: Follower
     input: Input
     noise: Noise
+    trim: Trim
 
 
 PARTS = {"window": Window, "mirror": Mirror, "node": Node, "follower": Follower,
-         "input": Input, "noise": Noise}
+         "input": Input, "noise": Noise, "trim": Trim}
 
 
 def to_json(params):
@@ -147,7 +167,22 @@ def check(params):
     _rising(params.mirror.currents_a, "mirror currents")
     _rising(params.mirror.levels_v, "mirror levels")
     _rising(params.input.currents_a, "input currents")
+    _check_trim(params.trim)
     return params
+
+
+def _check_trim(trim):
+    codes = trim.codes
+    if len(codes) != 3 or not all(_is_code(code) for code in codes):
+        raise ModelError(f"trim codes must be three codes from 0 to {CODES - 1}")
+    if not codes[0] < codes[1] == RESET_CODE < codes[2]:
+        raise ModelError(f"trim codes must rise with the reset code {RESET_CODE} in the middle")
+    bias = np.asarray(trim.bias_v, dtype=float)
+    if bias.shape != (len(codes), len(trim.currents_a)):
+        raise ModelError("trim table does not match its codes and currents")
+    if not np.all(np.isfinite(bias)):
+        raise ModelError("trim bias must be finite")
+    _rising(trim.currents_a, "trim currents")
 
 
 def _rising(values, what):
@@ -297,30 +332,33 @@ def input_resistance(params, current, temp_c=None):
     return (1 - gamma) / gm2 * scale
 
 
-def bias(params, current, temp_c=None):
-    """Detector bias with an ideal photocurrent source."""
+def bias(params, current, temp_c=None, code=None):
+    """Detector bias with an ideal photocurrent source, untrimmed or at a
+    trim code."""
+    if code is not None:
+        return trimmed_bias(params, code, current, temp_c)
     scale = 1.0 if temp_c is None else _temperature_scale(params, temp_c)
     return _log_interp(current, params.input.currents_a, params.input.bias_v, "photocurrent") * scale
 
 
-def offset_voltage(params, current, temp_c=None):
+def offset_voltage(params, current, temp_c=None, code=None):
     """V_S, where the input's tangent V_det = V_S - R_in I_in meets zero current."""
-    return bias(params, current, temp_c) + input_resistance(params, current, temp_c) * current
+    return bias(params, current, temp_c, code) + input_resistance(params, current, temp_c) * current
 
 
-def efficiency(params, current, shunt_ohm, temp_c=None):
+def efficiency(params, current, shunt_ohm, temp_c=None, code=None):
     """1 - R_in/R_sh + V_S/(I R_sh), to first order in 1/R_sh."""
     return (1 - input_resistance(params, current, temp_c) / shunt_ohm
-            + offset_voltage(params, current, temp_c) / (current * shunt_ohm))
+            + offset_voltage(params, current, temp_c, code) / (current * shunt_ohm))
 
 
-def operating_point(params, current, shunt_ohm, temp_c=None, passes=60):
+def operating_point(params, current, shunt_ohm, temp_c=None, passes=60, code=None):
     """Current into the input and detector bias with a shunt of any size.
     The input current solves I_in = I + V_det(I_in) / R_sh on the input's
     tangent at I_in, where the first-order efficiency no longer holds."""
     flowing = current
     for _ in range(passes):
-        offset = offset_voltage(params, flowing, temp_c)
+        offset = offset_voltage(params, flowing, temp_c, code)
         resistance = input_resistance(params, flowing, temp_c)
         update = (current + offset / shunt_ohm) / (1 + resistance / shunt_ohm)
         if update <= 0:
@@ -331,8 +369,80 @@ def operating_point(params, current, shunt_ohm, temp_c=None, passes=60):
         flowing = update
     else:
         raise ModelError("operating point does not converge")
-    detector = offset_voltage(params, flowing, temp_c) - input_resistance(params, flowing, temp_c) * flowing
+    detector = offset_voltage(params, flowing, temp_c, code) - input_resistance(params, flowing, temp_c) * flowing
     return flowing / current, detector
+
+
+# ------------------------------------------------------------------------------
+# Detector-bias trim
+# ------------------------------------------------------------------------------
+
+# The pair in weak inversion gives V_det = n U_T ln(A W1/W2) plus its
+# offsets, so the bias is a line in x = ln(A(code) / A(16)). The pair
+# reaches moderate inversion at the top currents, and a square term through
+# the third code carries that bend.
+#
+# R_in is taken at the reset code. The trim moves A, and gm2 with it, by at
+# most 10 %, and gamma = A gm1 / gm2 stays near one because gm2 follows A I
+# in weak inversion.
+
+
+def _is_code(code):
+    return not isinstance(code, bool) and isinstance(code, (int, np.integer)) and 0 <= code < CODES
+
+
+def code_gain(code):
+    """A(code) = (23 + 6 (2 + code) / 36) / 30, before mismatch."""
+    if not _is_code(code):
+        raise ModelError(f"trim code {code!r} is not an integer from 0 to {CODES - 1}")
+    parts = FIXED_PARTS + int(code)
+    return (COPY_UNITS + TRIM_UNITS * parts / TRIM_PARTS) / MIRROR_UNITS
+
+
+def trim_position(params, code):
+    """x = ln(A(code) / A(16))."""
+    return math.log(code_gain(code) / code_gain(params.trim.codes[1]))
+
+
+def trim_terms(params, current):
+    """V_16, s and k of V(code) = V_16 + s x + k x^2, through the biases at
+    the three measured codes."""
+    low, reset, high = (_log_interp(current, params.trim.currents_a, row, "photocurrent")
+                        for row in params.trim.bias_v)
+    x_low = trim_position(params, params.trim.codes[0])
+    x_high = trim_position(params, params.trim.codes[2])
+    below, above = low - reset, high - reset
+    determinant = x_low * x_high * (x_high - x_low)
+    slope = (below * x_high ** 2 - above * x_low ** 2) / determinant
+    curvature = (above * x_low - below * x_high) / determinant
+    return reset, slope, curvature
+
+
+def trimmed_bias(params, code, current, temp_c=None):
+    """V(code) = V_16 + s x + k x^2, scaled with absolute temperature as the
+    untrimmed bias is."""
+    reset, slope, curvature = trim_terms(params, current)
+    x = trim_position(params, code)
+    scale = 1.0 if temp_c is None else _temperature_scale(params, temp_c)
+    return (reset + slope * x + curvature * x ** 2) * scale
+
+
+def trim_step(params, current, temp_c=None):
+    """Mean step (V(31) - V(0)) / 31, as the trim search reads it."""
+    span = trimmed_bias(params, CODES - 1, current, temp_c) - trimmed_bias(params, 0, current, temp_c)
+    return span / (CODES - 1)
+
+
+def null_code(params, current=TRIM_CURRENT):
+    """Code that brings the bias closest to zero at the current. The model's
+    parameters come from runs at the corner's own temperature and supply,
+    so this is the code for that corner, not the code found at test
+    (27 C, 3.3 V)."""
+    biases = np.array([trimmed_bias(params, code, current) for code in range(CODES)])
+    if biases.min() > 0 or biases.max() < 0:
+        raise ModelError(f"trim range {biases.min() * 1e3:.3f} to {biases.max() * 1e3:.3f} mV "
+                         f"at {current:.3g} A does not reach zero")
+    return int(np.argmin(np.abs(biases)))
 
 
 # ------------------------------------------------------------------------------

@@ -35,6 +35,7 @@ PARAMETER_FILE = "model_parameters.json"
 INPUT_CURRENTS = (2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 220e-9)
 BIAS_SWEEP = (220e-9, min(INPUT_CURRENTS), -1e-9)
 MIRROR_SWEEP = (220e-9, 5e-9, -5e-9)
+TRIM_CODES = (0, model.RESET_CODE, model.CODES - 1)
 MIRROR_CURRENTS = (5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 150e-9, 220e-9)
 MIRROR_LEVELS = tuple(round(0.1 * step, 1) for step in range(15))
 LEVEL_SWEEP = (0.0, 1.4, 0.02)
@@ -216,25 +217,36 @@ def check_detector(what, volts):
         raise measure.NoFigure(f"{what}: detector node at {worst * 1e3:.1f} mV, so the loop is not running")
 
 
-def closed_loop(table, currents):
+def closed_loop(table, currents, what="bias"):
     """Detector bias, gn and gp at the given photocurrents from the downward
     sweep, each a point of the sweep."""
-    swept = field(table, "i-sweep", "bias")
-    detector = field(table, "v(det)", "bias")
-    gate = field(table, "v(gn)", "bias")
-    mirror_gate = field(table, "v(gp)", "bias")
-    carried = field(table, "i(vcap)", "bias")
-    check_detector("bias", detector)
+    swept = field(table, "i-sweep", what)
+    detector = field(table, "v(det)", what)
+    gate = field(table, "v(gn)", what)
+    mirror_gate = field(table, "v(gp)", what)
+    carried = field(table, "i(vcap)", what)
+    check_detector(what, detector)
     for current, out in zip(swept, carried):
-        check_carried("bias", out, current)
+        check_carried(what, out, current)
     points = {}
     for current in currents:
         match = np.nonzero(np.isclose(swept, current, rtol=1e-6, atol=0))[0]
         if match.size != 1:
-            raise BenchError(f"bias: {current:.4g} A is not a point of the sweep")
+            raise BenchError(f"{what}: {current:.4g} A is not a point of the sweep")
         index = match[0]
         points[current] = (float(detector[index]), float(gate[index]), float(mirror_gate[index]))
     return points
+
+
+def trim_table(tables, codes, currents):
+    """Detector bias against photocurrent at each trim code, one sweep each."""
+    if len(tables) != len(codes):
+        raise BenchError(f"trim: {len(tables)} bias records for {len(codes)} codes")
+    rows = []
+    for code, table in zip(codes, tables):
+        points = closed_loop(table, currents, f"bias at code {code}")
+        rows.append(tuple(points[current][0] for current in currents))
+    return model.Trim(tuple(codes), tuple(currents), tuple(rows))
 
 
 def mirror_column(table, currents, level):
@@ -479,10 +491,12 @@ def core_runs(run, common, frame_current, edge_currents):
         **common, "OPTIONS": SWEEP_OPTIONS, "LOOP_NODESET": "v(gp)={vdd-0.5} v(det)=0",
         "CONTROL": run.text("core_sweeps.ctl", {
             "BIAS_SWEEP": sweep(*BIAS_SWEEP), "MIRROR_SWEEP": sweep(*MIRROR_SWEEP),
-            "MIRROR_LEVELS": " ".join(tag(level) for level in MIRROR_LEVELS)})})
+            "MIRROR_LEVELS": " ".join(tag(level) for level in MIRROR_LEVELS),
+            "TRIM_CODES": " ".join(str(code) for code in TRIM_CODES)})})
     points = closed_loop(run.table("bias.dat"), sorted({*INPUT_CURRENTS, frame_current, *edge_currents}))
     columns = [mirror_column(run.table(f"mirror_{tag(level)}.dat"), MIRROR_CURRENTS, level)
                for level in MIRROR_LEVELS]
+    trim = trim_table([run.table(f"bias_code{code}.dat") for code in TRIM_CODES], TRIM_CODES, INPUT_CURRENTS)
 
     held = {**common, "OPTIONS": HELD_OPTIONS}
     for current in INPUT_CURRENTS:
@@ -507,7 +521,7 @@ def core_runs(run, common, frame_current, edge_currents):
                        tuple(item[0] for item in gains), tuple(item[2] for item in gains),
                        tuple(item[1] for item in gains))
     node = model.Node(*node_capacitance([run.table(f"cap_{tag(value)}.dat") for value in AC_LEVELS]))
-    return mirror, loop, node, points
+    return mirror, loop, node, points, trim
 
 
 def edge_runs(run, common, loads, points, currents, final):
@@ -535,7 +549,7 @@ def measure_blocks(run, frame, loads):
     edge_currents = [current * scale for scale in EDGE_SCALES]
     common = {"CAP_WIRE": tag(loads.get("cap", 0.0)), "LINE_LOAD": tag(frame["line"]),
               "FRAME_CURRENT": tag(current), "HOLD_LEVEL": tag(HOLD_LEVEL)}
-    mirror, loop, node, points = core_runs(run, common, current, edge_currents)
+    mirror, loop, node, points, trim = core_runs(run, common, current, edge_currents)
 
     run.deck("buffer", "buffer.sp", {**common, "LEVEL_SWEEP": sweep(*LEVEL_SWEEP)})
     coefficients, span, residual = follower_fit(run.table("buffer.dat"))
@@ -544,7 +558,7 @@ def measure_blocks(run, frame, loads):
     # the sel edge holds cap where the window without switch terms ends
     ideal = model.Window(frame["window_s"], frame["hold_s"], 0.0, 0.0, 0.0, 0.0)
     silent = model.Noise(0.0, 0.0, (1.0, 2.0), (0.0, 0.0), (0.0, 0.0))
-    final = model.swing(model.Parameters("", 0.0, ideal, mirror, node, follower, loop, silent), current)[1]
+    final = model.swing(model.Parameters("", 0.0, ideal, mirror, node, follower, loop, silent, trim), current)[1]
     window = model.Window(frame["window_s"], frame["hold_s"],
                           **edge_runs(run, common, loads, points, edge_currents, final))
 
@@ -556,7 +570,7 @@ def measure_blocks(run, frame, loads):
         run.table("noise_op.dat"), run.table("noise_mirror.dat"), run.table("noise_buffer.dat"),
         NOISE_CURRENT, NOISE_TEMP)
     noise = model.Noise(NOISE_TEMP, NOISE_CURRENT, frequency, mirror_density, buffer_density)
-    return window, mirror, node, follower, loop, noise, residual
+    return window, mirror, node, follower, loop, noise, trim, residual
 
 
 def figures(params, frame_z, frame_window, residual):
@@ -592,6 +606,20 @@ def figures(params, frame_z, frame_window, residual):
     ]
     rows += [(f"noise_{name}_e", value) for name, value, _ in terms]
     rows.append(("read_noise_two_sample_e", kept))
+
+    # trim at the corner's own temperature and supply
+    code = model.null_code(params)
+    rows += [
+        ("model_trim_code", code),
+        ("model_trim_ratio", model.code_gain(code)),
+        ("model_trim_lsb_50na_mv", model.trim_step(params, 50e-9) * 1e3),
+        ("model_untrimmed_bias_50na_mv", model.bias(params, 50e-9) * 1e3),
+        ("model_trimmed_bias_5na_mv", model.bias(params, 5e-9, code=code) * 1e3),
+        ("model_trimmed_bias_50na_mv", model.bias(params, 50e-9, code=code) * 1e3),
+        ("model_trimmed_bias_200na_mv", model.bias(params, 200e-9, code=code) * 1e3),
+        ("model_efficiency_10na_1meg_pct", model.operating_point(params, 10e-9, 1e6)[0] * 100),
+        ("model_trimmed_efficiency_10na_1meg_pct", model.operating_point(params, 10e-9, 1e6, code=code)[0] * 100),
+    ]
     return rows
 
 
@@ -621,9 +649,9 @@ def main(argv=None):
         settings.update(window_s=frame_window["window_s"], hold_s=frame_window["hold_s"])
 
         parts = measure_blocks(run, settings, loads)
-        params = model.check(model.Parameters(corner, temp, *parts[:6]))
+        params = model.check(model.Parameters(corner, temp, *parts[:7]))
         (folder / PARAMETER_FILE).write_text(model.to_json(params) + "\n")
-        rows = figures(params, frame_z, frame_window, parts[6])
+        rows = figures(params, frame_z, frame_window, parts[7])
     except (BenchError, model.ModelError, measure.DataError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -634,7 +662,9 @@ def main(argv=None):
     for name, value in rows:
         print(f"{name} = {value:.6g}")
     print(f"note: model figures from block runs at {corner}; frame on the extracted core; "
-          f"noise at {tag(NOISE_CURRENT)} A and {tag(NOISE_TEMP)} C is an estimate from .noise")
+          f"noise at {tag(NOISE_CURRENT)} A and {tag(NOISE_TEMP)} C is an estimate from .noise; "
+          f"model_trim_code nulls the bias at {tag(model.TRIM_CURRENT)} A at the corner's own temperature "
+          f"({temp:g} C) and supply, where the test trims at 27 C and 3.3 V")
     return 0
 
 

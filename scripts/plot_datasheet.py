@@ -15,6 +15,8 @@ from measure import DataError, NoFigure  # noqa: E402
 CORNERS = ("typical", "slow", "fast")
 INL_LIMIT_PCT = 0.5
 GENERATOR = "scripts/plot_datasheet.py"
+TRIM_CODES = 32
+RESET_CODE = 16
 
 
 # --------------------------------------------------------------------------
@@ -28,6 +30,28 @@ def corner_folder(run, bench, corner):
     if not folder.is_dir():
         raise DataError(f"{folder}: no run of {bench} at {corner}")
     return folder
+
+
+def core_source(folder):
+    """Whether a run simulated the extracted core or its schematic, from the
+    cells that signoff wrote for it."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise DataError(f"{path}: no cells file, so the core's source is unknown")
+    titles = [line.strip() for line in path.read_text(errors="replace").splitlines()
+              if line.startswith("* cmi_core")]
+    if titles == ["* cmi_core, extracted by Magic"]:
+        return "extracted core"
+    if titles == ["* cmi_core"]:
+        return "schematic"
+    raise DataError(f"{path}: cannot tell the core's source from {titles!r}")
+
+
+def one_source(folders):
+    sources = {core_source(folder) for folder in folders}
+    if len(sources) != 1:
+        raise DataError(f"the runs mix sources: {', '.join(sorted(sources))}")
+    return sources.pop()
 
 
 def full_well_series(folder):
@@ -72,6 +96,26 @@ def bias_series(path):
     return {"current": current, "bias": bias}
 
 
+def trim_series(path):
+    """Detector bias against trim code from a sweep of every code. The loop
+    must carry the detector current at every code."""
+    table = measure.read_table(str(path))
+    code = measure.column(table, "v-sweep", str(path))
+    bias = measure.column(table, "vdet", str(path))
+    mirror = measure.column(table, "imirror", str(path))
+    current = measure.column(table, "iph", str(path))
+    if not np.array_equal(code, np.arange(TRIM_CODES)):
+        raise DataError(f"{path}: the sweep does not hold every code from 0 to {TRIM_CODES - 1} once, in order")
+    if current[0] <= 0 or np.ptp(current) != 0:
+        raise DataError(f"{path}: detector current is not one positive value")
+    ratio = mirror / current
+    if np.any(np.abs(ratio - 1) > 0.1):
+        worst = ratio[np.argmax(np.abs(ratio - 1))]
+        raise DataError(f"{path}: the loop does not carry the detector current (mirror ratio {worst:.3g})")
+    step = (bias[-1] - bias[0]) / (TRIM_CODES - 1)
+    return {"code": code.astype(int), "bias": bias, "current": float(current[0]), "step": step}
+
+
 def wake_series(path, until):
     """Controls, mirrored current and det from the start of a wake record
     to a given time."""
@@ -94,7 +138,7 @@ def save(figure, path):
     figure.savefig(path, dpi=100, metadata={"Software": GENERATOR})
 
 
-def plot_full_well(series, run, path):
+def plot_full_well(series, run, source, path):
     import matplotlib.pyplot as plt
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
@@ -111,12 +155,12 @@ def plot_full_well(series, run, path):
     upper.grid(alpha=0.3)
     lower.grid(alpha=0.3)
     lower.set_yscale("log")
-    upper.set_title(f"Full-well frames, 8 us integration, extracted core\n{run}", fontsize=10)
+    upper.set_title(f"Full-well frames, 8 us integration, {source}\n{run}", fontsize=10)
     save(figure, path)
     plt.close(figure)
 
 
-def plot_bias(series, run, path):
+def plot_bias(series, run, source, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
@@ -126,12 +170,12 @@ def plot_bias(series, run, path):
     axes.set_ylabel("detector bias (mV)")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Detector bias in reset, 20 MOhm shunt, extracted core\n{run}", fontsize=10)
+    axes.set_title(f"Detector bias in reset, 20 MOhm shunt, {source}\n{run}", fontsize=10)
     save(figure, path)
     plt.close(figure)
 
 
-def plot_wake(data, corner, run, path):
+def plot_wake(data, corner, run, source, path):
     import matplotlib.pyplot as plt
 
     figure, (controls, mirror, det) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
@@ -151,7 +195,28 @@ def plot_wake(data, corner, run, path):
     det.set_xlabel("time (us)")
     for axes in (controls, mirror, det):
         axes.grid(alpha=0.3)
-    controls.set_title(f"Wake at 100 nA, {corner} corner, extracted core\n{run}", fontsize=10)
+    controls.set_title(f"Wake at 100 nA, {corner} corner, {source}\n{run}", fontsize=10)
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_trim(series, run, source, path):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for corner, data in series.items():
+        label = f"{corner}, {data['step'] * 1e3:.3f} mV per code"
+        axes.plot(data["code"], data["bias"] * 1e3, marker=".", label=label)
+    axes.axhline(0, color="black", linewidth=0.8)
+    axes.axvline(RESET_CODE, color="black", linestyle="--", linewidth=0.8, label=f"reset code {RESET_CODE}")
+    axes.set_xlim(-0.5, TRIM_CODES - 0.5)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("detector bias (mV)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    current = next(iter(series.values()))["current"]
+    axes.set_title(f"Detector bias against trim code, {current * 1e9:g} nA in reset, 20 MOhm shunt, {source}\n{run}",
+                   fontsize=10)
     save(figure, path)
     plt.close(figure)
 
@@ -175,11 +240,18 @@ def main(argv=None):
 
     corners = [corner for corner in args.corners.split(",") if corner]
     try:
-        full_well = {corner: full_well_series(corner_folder(args.run, "full_well", corner)) for corner in corners}
-        bias = {corner: bias_series(corner_folder(args.run, "bias_sweep", corner) / "bias_sweep.dat")
-                for corner in corners}
-        wake = wake_series(corner_folder(args.run, "integration_start", args.wake_corner)
-                           / "integration_start_100na.dat", args.wake_until)
+        folders = {bench: {corner: corner_folder(args.run, bench, corner) for corner in corners}
+                   for bench in ("full_well", "bias_sweep", "trim_sweep")}
+        folders["integration_start"] = {args.wake_corner: corner_folder(args.run, "integration_start",
+                                                                        args.wake_corner)}
+        source = one_source(folder for bench in folders.values() for folder in bench.values())
+        full_well = {corner: full_well_series(folder) for corner, folder in folders["full_well"].items()}
+        bias = {corner: bias_series(folder / "bias_sweep.dat") for corner, folder in folders["bias_sweep"].items()}
+        trim = {corner: trim_series(folder / "trim_sweep.dat") for corner, folder in folders["trim_sweep"].items()}
+        if len({data["current"] for data in trim.values()}) != 1:
+            raise DataError("the trim sweeps of the corners are at different currents")
+        wake = wake_series(folders["integration_start"][args.wake_corner] / "integration_start_100na.dat",
+                           args.wake_until)
     except DataError as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1
@@ -190,9 +262,10 @@ def main(argv=None):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    plot_full_well(full_well, args.name, out / "datasheet_full_well.png")
-    plot_bias(bias, args.name, out / "datasheet_bias.png")
-    plot_wake(wake, args.wake_corner, args.name, out / "datasheet_wake.png")
+    plot_full_well(full_well, args.name, source, out / "datasheet_full_well.png")
+    plot_bias(bias, args.name, source, out / "datasheet_bias.png")
+    plot_wake(wake, args.wake_corner, args.name, source, out / "datasheet_wake.png")
+    plot_trim(trim, args.name, source, out / "datasheet_trim.png")
     return 0
 
 

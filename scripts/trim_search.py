@@ -32,12 +32,9 @@ TRIM_CURRENT = 50e-9
 
 CODES = 32
 RESET_CODE = 16
-BITS = 5
 
-# Every sweep runs down from 200 nA, so that each point starts from a
-# running loop.
-SEARCH_SWEEP = (200e-9, TRIM_CURRENT, -50e-9)
-STEP_SWEEP = (100e-9, TRIM_CURRENT, -50e-9)
+# The residual sweep runs down from 200 nA, so that each point starts from
+# a running loop.
 RESIDUAL_SWEEP = (200e-9, 5e-9, -5e-9)
 
 # carried current within 5 % and 1 nA of the photocurrent, as the bias bench
@@ -73,19 +70,21 @@ def test_header(text, temp=TEST_TEMP, vdd=TEST_VDD, vdd_logic=TEST_VDD_LOGIC):
 # Control lines
 # ------------------------------------------------------------------------------
 
-def code_levels(code, high):
+# Each code's own sweep started from a cold operating point, which failed
+# to converge for every code and fell back to a transient one. A sweep of
+# the code at a fixed current starts each point from the last.
+def code_sweep(name):
+    """Every code at the trim current, in one DC sweep of vcode."""
+    return "\n".join([f"alter idet dc = {tag(TRIM_CURRENT)}", f"dc vcode 0 {CODES - 1} 1",
+                      f"wrdata {name} v(det) i(vcapb)", "destroy $curplot"])
+
+
+def current_sweep(code, span, name):
+    """One code over the photocurrent, swept down from the top."""
     if not 0 <= code < CODES:
         raise BenchError(f"code {code} is outside 0 to {CODES - 1}")
-    return [high if code >> bit & 1 else 0.0 for bit in range(BITS)]
-
-
-def control(runs, high):
-    """One DC sweep of the photocurrent for each (code, sweep, record)."""
-    lines = []
-    for code, span, name in runs:
-        lines += [f"alter vcode{bit} dc = {tag(level)}" for bit, level in enumerate(code_levels(code, high))]
-        lines += [f"dc idet {sweep(*span)}", f"wrdata {name} v(det) i(vcapb)", "destroy $curplot"]
-    return "\n".join(lines)
+    return "\n".join([f"alter vcode dc = {code}", f"dc idet {sweep(*span)}",
+                      f"wrdata {name} v(det) i(vcapb)", "destroy $curplot"])
 
 
 # ------------------------------------------------------------------------------
@@ -116,6 +115,22 @@ def bias_at(table, current, what):
     return float(detector[match[0]])
 
 
+def code_biases(table, what):
+    """Detector bias at each code from a sweep of vcode, after a check that
+    the loop carries the trim current at every code."""
+    codes = np.asarray(field(table, "v-sweep", what), dtype=float)
+    detector = np.asarray(field(table, "v(det)", what), dtype=float)
+    carried = np.asarray(field(table, "i(vcapb)", what), dtype=float)
+    if codes.shape != (CODES,) or not np.allclose(codes, np.arange(CODES)):
+        raise BenchError(f"{what}: expected codes 0 to {CODES - 1}")
+    error = np.abs(carried - TRIM_CURRENT) - (CARRIED_WITHIN * TRIM_CURRENT + CARRIED_LEAKAGE)
+    if np.any(error > 0):
+        worst = int(np.argmax(error))
+        raise measure.NoFigure(f"{what}: {carried[worst]:.4g} A carried at code {worst}, "
+                               f"so the loop is dead or stuck")
+    return detector
+
+
 def choose_code(biases):
     """Code that brings the bias closest to zero. An edge code means the
     range does not reach zero with a step to spare, so it gives no figure."""
@@ -130,8 +145,8 @@ def choose_code(biases):
 
 
 def steps(biases):
-    """Mean step over the whole range and the worst differential
-    nonlinearity, both from the bias at each code."""
+    """Mean step over the whole range, the worst differential nonlinearity
+    with its code, and the largest step, all from the bias at each code."""
     biases = np.asarray(biases, dtype=float)
     if biases.shape != (CODES,) or not np.all(np.isfinite(biases)):
         raise BenchError(f"steps: expected {CODES} finite biases")
@@ -139,7 +154,7 @@ def steps(biases):
     if lsb <= 0:
         raise measure.NoFigure(f"steps: the bias falls from code 0 to code {CODES - 1}, so the trim is reversed")
     dnl = np.diff(biases) / lsb - 1
-    return lsb, float(np.min(dnl)), int(np.argmin(dnl))
+    return lsb, float(np.min(dnl)), int(np.argmin(dnl)), float(np.max(np.diff(biases)))
 
 
 def worst(values):
@@ -168,9 +183,9 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), os.environ["SIGNOFF_NETLIST"], vdd_logic
 
 
-def deck_text(header, netlist, runs, high):
+def deck_text(header, netlist, control):
     return fill(DECK.read_text(), {"HEADER": header, "NETLIST": netlist, "CHANNEL": CHANNEL,
-                                   "CONTROL": control(runs, high)})
+                                   "CONTROL": control})
 
 
 def main(argv=None):
@@ -184,17 +199,15 @@ def main(argv=None):
         # search at 27 C and 3.3 V
         test = folder / "test_header.spice"
         test.write_text(test_header(header.read_text()))
-        runs = [(code, SEARCH_SWEEP, f"search_{code}.dat") for code in range(CODES)]
-        run_deck(folder, "search", deck_text(test, netlist, runs, TEST_VDD_LOGIC))
-        found = [bias_at(record(folder, name), TRIM_CURRENT, f"search code {code}") for code, _, name in runs]
+        run_deck(folder, "search", deck_text(test, netlist, code_sweep("search.dat")))
+        found = code_biases(record(folder, "search.dat"), "search")
         code = choose_code(found)
 
         # the same code at the corner's own supply and temperature
-        runs = [(step, STEP_SWEEP, f"step_{step}.dat") for step in range(CODES)]
-        runs.append((code, RESIDUAL_SWEEP, "residual.dat"))
-        run_deck(folder, "judge", deck_text(header, netlist, runs, vdd_logic))
-        at_corner = [bias_at(record(folder, name), TRIM_CURRENT, f"step code {step}") for step, _, name in runs[:-1]]
-        lsb, dnl, dnl_code = steps(at_corner)
+        control = code_sweep("steps.dat") + "\n" + current_sweep(code, RESIDUAL_SWEEP, "residual.dat")
+        run_deck(folder, "judge", deck_text(header, netlist, control))
+        at_corner = code_biases(record(folder, "steps.dat"), "steps")
+        lsb, dnl, dnl_code, largest = steps(at_corner)
         _, residual = sweep_points(record(folder, "residual.dat"), "residual")
     except measure.NoFigure as reason:
         print(f"trim_search: {reason}, no figures")
@@ -213,6 +226,7 @@ def main(argv=None):
         ("trim_lsb_mv", lsb * 1e3),
         ("trim_dnl_lsb", dnl),
         ("trim_dnl_code", dnl_code),
+        ("trim_step_max_mv", largest * 1e3),
         ("trim_range_low_mv", at_corner[0] * 1e3),
         ("trim_range_high_mv", at_corner[-1] * 1e3),
     ]

@@ -22,7 +22,8 @@ def run_bench(deck, stand_in, folder):
     include = ".include $ROOT/cells/channel.spice"
     assert include in text, f"{deck} no longer includes the channel"
     title, rest = text.split("\n", 1)
-    text = f"{title}\n.param vdd = 3.3\n.param vdd_logic = 1.2\n" + rest.replace(include, f".include {CASES / stand_in}")
+    rest = rest.replace(include, f".include {CASES / stand_in}").replace("$ROOT", str(ROOT))
+    text = f"{title}\n.param vdd = 3.3\n.param vdd_logic = 1.2\n" + rest
     path = folder / Path(deck).name
     path.write_text(text)
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import json
 import math
 import sys
 from pathlib import Path
@@ -246,3 +247,105 @@ def test_buffer_noise_is_referred_through_the_node_and_gain():
     buffer = dict((name, value) for name, value, _ in terms)["buffer"]
     assert buffer == pytest.approx(volts * 1.5e-12 / 0.5 / model.ELECTRON, rel=1e-9)
     assert kept > buffer
+
+
+# ------------------------------------------------------------------------------
+# Detector-bias trim
+# ------------------------------------------------------------------------------
+
+# The case's trim is 35 mV ln(A(code) / A(16)) from -1.2 mV at the reset code.
+SLOPE_V = 0.035
+
+
+def position(code):
+    return math.log((23 + (2 + code) / 6) / 26)
+
+
+def trim_rows(*biases):
+    return {"trim": {"bias_v": tuple((value, value) for value in biases)}}
+
+
+def test_code_gain():
+    assert model.code_gain(16) == pytest.approx(26 / 30, rel=1e-12)
+    assert model.code_gain(0) == pytest.approx((23 + 1 / 3) / 30, rel=1e-12)
+    assert model.code_gain(31) == pytest.approx(28.5 / 30, rel=1e-12)
+    # one code is one part of 36 of six units, 0.64 % of A at the reset code
+    assert (model.code_gain(17) - model.code_gain(16)) / model.code_gain(16) == pytest.approx(1 / 156, rel=1e-12)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 1.0, True, "16"])
+def test_code_gain_refuses_a_code_off_the_register(code):
+    with pytest.raises(model.ModelError, match="trim code"):
+        model.code_gain(code)
+
+
+def test_trimmed_bias_follows_ln_a():
+    params = parameters()
+    assert model.trimmed_bias(params, 21, 10e-9) == pytest.approx(-1.2e-3 + SLOPE_V * position(21), rel=1e-9)
+    assert model.bias(params, 50e-9, code=16) == pytest.approx(model.bias(params, 50e-9), rel=1e-12)
+    assert model.bias(params, 10e-9, 85.0, code=31) == pytest.approx(
+        (-1.2e-3 + SLOPE_V * position(31)) * 358.15 / 300.15, rel=1e-9)
+
+
+def test_square_term_through_the_three_codes():
+    # -1.2 mV + 30 mV x + 50 mV x^2 is met exactly between the codes
+    def curve(code):
+        return -1.2e-3 + 0.03 * position(code) + 0.05 * position(code) ** 2
+    params = parameters(**trim_rows(curve(0), curve(16), curve(31)))
+    reset, slope, curvature = model.trim_terms(params, 10e-9)
+    assert (reset, slope, curvature) == pytest.approx((-1.2e-3, 0.03, 0.05), rel=1e-9)
+    assert model.trimmed_bias(params, 8, 10e-9) == pytest.approx(curve(8), rel=1e-9)
+
+
+def test_trim_step_is_the_mean_over_the_range():
+    expected = SLOPE_V * (position(31) - position(0)) / 31
+    assert model.trim_step(parameters(), 50e-9) == pytest.approx(expected, rel=1e-9)
+    assert model.trim_step(parameters(), 50e-9) == pytest.approx(0.22583e-3, rel=1e-4)
+
+
+def test_null_code_in_either_direction():
+    # rising: -0.096 mV at 21 against +0.121 mV at 22
+    assert model.null_code(parameters()) == 21
+    # falling: +0.173 mV at 10 against -0.060 mV at 11
+    falling = parameters(**trim_rows(-1.2e-3 - SLOPE_V * position(0), -1.2e-3, -1.2e-3 - SLOPE_V * position(31)))
+    assert model.null_code(falling) == 11
+
+
+def test_null_code_out_of_range_fails():
+    params = parameters(**trim_rows(0.5e-3, 4e-3, 7e-3))
+    with pytest.raises(model.ModelError, match="does not reach zero"):
+        model.null_code(params)
+
+
+def test_efficiency_before_and_after_trim():
+    # a flat bias over 1 MOhm at 10 nA: I_in = I + V_det / R_sh
+    params = parameters()
+    before, _ = model.operating_point(params, 10e-9, 1e6)
+    after, detector = model.operating_point(params, 10e-9, 1e6, code=21)
+    assert before == pytest.approx(0.88, rel=1e-6)
+    assert after == pytest.approx(1 + (-1.2e-3 + SLOPE_V * position(21)) / 10e-3, rel=1e-6)
+    assert detector == pytest.approx(-0.0958e-3, rel=1e-3)
+    # first order: 1 - 100 kOhm / 1 MOhm + (V_det + 1 mV) / 10 mV
+    assert model.efficiency(params, 10e-9, 1e6, code=21) == pytest.approx(
+        1 - 0.1 + (-1.2e-3 + SLOPE_V * position(21) + 1e-3) / 10e-3, rel=1e-9)
+
+
+def test_parameters_without_the_trim_fail():
+    text = model.to_json(parameters())
+    raw = json.loads(text)
+    del raw["trim"]
+    with pytest.raises(model.ModelError, match="missing"):
+        model.from_json(json.dumps(raw))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"codes": (0, 15, 31)}, "reset code"),
+    ({"codes": (31, 16, 0)}, "reset code"),
+    ({"codes": (0, 16)}, "three codes"),
+    ({"codes": (0, 16, 32)}, "three codes"),
+    ({"bias_v": ((0.0, 0.0), (0.0, 0.0))}, "trim table"),
+    ({"bias_v": ((0.0, 0.0), (math.nan, 0.0), (0.0, 0.0))}, "finite"),
+])
+def test_garbled_trim_fails(change, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.check(parameters(trim=change))

@@ -92,7 +92,7 @@ def test_every_deck_template_is_filled_by_the_bench():
                 "GN", "DET", "CURRENT_SWEEP", "GATE_SWEEP", "AC_LEVELS", "AC_FREQUENCY", "RST_WIRE", "SEL_WIRE",
                 "EDGE_STEP", "EDGE_STOP", "RST_SOURCE", "SEL_SOURCE", "CAP_HOLD", "RECORD", "RECORD_VECTORS",
                 "NOISE_TEMP", "NOISE_CURRENT", "NOISE_SWEEP", "NOISE_LEVEL", "NOISE_POINTS", "NOISE_START",
-                "NOISE_STOP"}
+                "NOISE_STOP", "TRIM_CODES"}
     decks = sorted(bench.DECKS.glob("*.sp"))
     assert decks
     for deck in decks:
@@ -121,6 +121,22 @@ def test_closed_loop_of_a_dead_loop_fails():
 def test_closed_loop_off_the_sweep_fails():
     with pytest.raises(bench.BenchError, match="not a point"):
         bench.closed_loop(table("bias.dat"), [7e-9])
+
+
+def test_trim_table():
+    trim = bench.trim_table([table("bias.dat")] * 3, (0, 16, 31), (5e-9, 20e-9))
+    assert trim.codes == (0, 16, 31)
+    assert np.array(trim.bias_v) == pytest.approx(np.array([(-1.22e-3, -1.26e-3)] * 3), rel=1e-9)
+
+
+def test_trim_table_of_a_dead_loop_names_its_code():
+    with pytest.raises(measure.NoFigure, match="code 16"):
+        bench.trim_table([table("bias.dat"), table("bias_dead.dat"), table("bias.dat")], (0, 16, 31), (10e-9,))
+
+
+def test_trim_table_needs_a_record_for_each_code():
+    with pytest.raises(bench.BenchError, match="2 bias records for 3 codes"):
+        bench.trim_table([table("bias.dat")] * 2, (0, 16, 31), (10e-9,))
 
 
 def test_mirror_column():

@@ -44,21 +44,35 @@ def test_header_without_exactly_one_setting_fails(broken):
 
 
 # ------------------------------------------------------------------------------
-# Code lines
+# Control lines
 # ------------------------------------------------------------------------------
 
-def test_code_levels_are_binary_with_bit_zero_first():
-    assert trim_search.code_levels(16, 1.2) == [0.0, 0.0, 0.0, 0.0, 1.2]
-    assert trim_search.code_levels(5, 1.0) == [1.0, 0.0, 1.0, 0.0, 0.0]
+def test_code_sweep_steps_every_code_at_the_trim_current():
+    lines = trim_search.code_sweep("a.dat").splitlines()
+    assert lines == ["alter idet dc = 5e-08", "dc vcode 0 31 1", "wrdata a.dat v(det) i(vcapb)", "destroy $curplot"]
+
+
+def test_current_sweep_holds_the_code():
+    lines = trim_search.current_sweep(20, (200e-9, 5e-9, -5e-9), "r.dat").splitlines()
+    assert lines[:2] == ["alter vcode dc = 20", "dc idet 2e-07 5e-09 -5e-09"]
     with pytest.raises(BenchError):
-        trim_search.code_levels(32, 1.2)
+        trim_search.current_sweep(32, (200e-9, 5e-9, -5e-9), "r.dat")
 
 
-def test_control_sets_every_bit_before_each_sweep():
-    lines = trim_search.control([(3, (200e-9, 50e-9, -50e-9), "a.dat")], 1.2).splitlines()
-    assert lines[:5] == [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(("1.2", "1.2", "0", "0", "0"))]
-    assert lines[5] == "dc idet 2e-07 5e-08 -5e-08"
-    assert lines[6] == "wrdata a.dat v(det) i(vcapb)"
+def code_table(carried=50e-9, codes=32):
+    return {"v-sweep": np.arange(codes, dtype=float), "v(det)": ramp(-0.3e-3)[:codes],
+            "i(vcapb)": np.full(codes, carried)}
+
+
+def test_code_biases_read_every_code():
+    assert trim_search.code_biases(code_table(), "test") == pytest.approx(ramp(-0.3e-3))
+    with pytest.raises(BenchError):
+        trim_search.code_biases(code_table(codes=31), "test")
+
+
+def test_code_sweep_of_a_dead_loop_gives_no_figure():
+    with pytest.raises(measure.NoFigure):
+        trim_search.code_biases(code_table(carried=0.0), "test")
 
 
 # ------------------------------------------------------------------------------
@@ -85,15 +99,18 @@ def test_edge_code_gives_no_figure(offset):
 def test_steps_give_the_mean_step_and_the_worst_dnl():
     biases = ramp(0.0)
     biases[21:] -= 0.1e-3          # step 20 to 21 is 0.1 mV, half a step
-    lsb, dnl, code = trim_search.steps(biases)
+    lsb, dnl, code, largest = trim_search.steps(biases)
     assert lsb == pytest.approx((biases[-1] - biases[0]) / 31)
     assert code == 20
     assert dnl == pytest.approx(0.1e-3 / lsb - 1)
+    assert largest == pytest.approx(0.2e-3)
 
     biases = ramp(0.0)
     biases[9:] -= 0.5e-3           # a step of -0.3 mV, non-monotonic
-    _, dnl, code = trim_search.steps(biases)
+    biases[21:] += 0.2e-3          # and one of 0.4 mV
+    _, dnl, code, largest = trim_search.steps(biases)
     assert code == 8 and dnl < -1
+    assert largest == pytest.approx(0.4e-3)
 
 
 def test_reversed_trim_gives_no_figure():

@@ -50,7 +50,19 @@ Rgnf    gn      gnf     1e15
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xcore   vdd 0 det cap cap_b gn gp vcasp sel_h rst_h  cmi_core
+Xcore   vdd 0 det cap cap_b gn gp vcasp sel_h rst_h pd_hb tb0 tb1 tb2 tb3 tb4 tn0 tn1 tn2 tn3 tn4  cmi_core
+
+* trim lines at the reset code 16
+Vtb0    tb0     0       0
+Vtb1    tb1     0       0
+Vtb2    tb2     0       0
+Vtb3    tb3     0       0
+Vtb4    tb4     0       {vdd}
+Vtn0    tn0     0       {vdd}
+Vtn1    tn1     0       {vdd}
+Vtn2    tn2     0       {vdd}
+Vtn3    tn3     0       {vdd}
+Vtn4    tn4     0       0
 Xclamp  vdd 0 det gn gp gn_rep gp_rep pd_h pd_hb pre_h pre_hb  pd_clamp
 
 * integrated charge return

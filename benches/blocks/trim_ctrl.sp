@@ -31,7 +31,7 @@ Rc3      src3     code3   1k
 Rc4      src4     code4   1k
 
 Xdut     vdd vlogic 0 code0 code1 code2 code3 code4
-+        trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_ctrl
++        trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_ctrl
 
 * ---------------------------------------------------------------------------
 * Trim line loads
@@ -42,10 +42,16 @@ Cb1      trim_b1  0     60f
 Cb2      trim_b2  0     60f
 Cb3      trim_b3  0     60f
 Cb4      trim_b4  0     60f
+Cn0      trim_n0  0     60f
+Cn1      trim_n1  0     60f
+Cn2      trim_n2  0     60f
+Cn3      trim_n3  0     60f
+Cn4      trim_n4  0     60f
 
 .control
 save v(vdd) i(vdd) i(vlogic) i(vc0) i(vc1) i(vc2) i(vc3) i(vc4)
 +    v(trim_b0) v(trim_b1) v(trim_b2) v(trim_b3) v(trim_b4)
++    v(trim_n0) v(trim_n1) v(trim_n2) v(trim_n3) v(trim_n4)
 let tstop = 32*tslot
 tran 1n $&tstop 0 10n
 
@@ -72,6 +78,14 @@ while code lt 32
     end
     let high = floor(code/(2^$k)) % 2
     if abs(vout - vh*high) gt 50m
+      let trim_ctrl_errors = trim_ctrl_errors + 1
+    end
+    let vout = sentinel
+    meas tran vout find v(trim_n$k) at=$&tcheck
+    if vout = sentinel
+      let failed = failed + 1
+    end
+    if abs(vout - vh*(1 - high)) gt 50m
       let trim_ctrl_errors = trim_ctrl_errors + 1
     end
   end
@@ -113,6 +127,10 @@ let since = time - slot*tslot
 let settle = 0
 foreach k 0 1 2 3 4
   let late = vecmax((abs(v(trim_b$k) - vh*(floor(slot/(2^$k)) % 2)) gt 50m)*since)
+  if late gt settle
+    let settle = late
+  end
+  let late = vecmax((abs(v(trim_n$k) - vh*(1 - floor(slot/(2^$k)) % 2)) gt 50m)*since)
   if late gt settle
     let settle = late
   end

@@ -17,7 +17,8 @@ Vlog  vdd_logic  0  {vdd_logic}
 Xseq  pd pre rst sel  frame_ctrl  tsleep=5u twake=25u treset=31u tint=8u tsample=2u vlog={vdd_logic}
 
 * channel, mirrored current returns through the charge probe in reset
-Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
+Xdut  vdd vdd_logic 0 det out pd pre rst sel capb code0 code1 code2 code3 code4  channel
+.include $ROOT/benches/lib/trim_code.sp
 Vcapb capb 0 0
 
 * detector model and input probe
@@ -48,7 +49,7 @@ Rrst2  rst2_s  rst2  1k
 Rsel2  sel2_s  sel2  1k
 
 * channel, detector and column line
-Xref   vdd vdd_logic 0 det2 out2 pd2 pre2 rst2 sel2 capb2  channel
+Xref   vdd vdd_logic 0 det2 out2 pd2 pre2 rst2 sel2 capb2 code0 code1 code2 code3 code4  channel
 Vcapb2 capb2 0 0
 Vin2   det2  dm2  0
 Idet2  dm2   0   {iph}

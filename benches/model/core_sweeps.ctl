@@ -14,3 +14,11 @@ foreach level @MIRROR_LEVELS@
   wrdata mirror_{$level}.dat i(vcap) v(det) level_v
   destroy $curplot
 end
+
+* detector bias and loop gates at each trim code
+foreach code @TRIM_CODES@
+  alter vcode dc = $code
+  dc idet @BIAS_SWEEP@
+  wrdata bias_code{$code}.dat v(det) v(gn) v(gp) i(vcap)
+  destroy $curplot
+end

@@ -22,7 +22,8 @@ Rrst  rst_s  rst  1k
 Rsel  sel_s  sel  1k
 
 * channel, mirrored current returns through the charge probe
-Xdut  vdd vdd_logic 0 det out pd pre rst sel capb  channel
+Xdut  vdd vdd_logic 0 det out pd pre rst sel capb code0 code1 code2 code3 code4  channel
+.include $ROOT/benches/lib/trim_code.sp
 Vcapb capb 0 0
 
 * wiring of the drawn core

@@ -20,12 +20,15 @@ Rpre   pre_s  pre  1k
 Rrst   rst_s  rst  1k
 Rsel   sel_s  sel  1k
 
-* trim code, as the register drives it, changed by the control loop
-Vcode0 code0_s 0  0
-Vcode1 code1_s 0  0
-Vcode2 code2_s 0  0
-Vcode3 code3_s 0  0
-Vcode4 code4_s 0  {vdd_logic}
+* trim code, as the register drives it, set by the level of vcode so that a
+* DC sweep of vcode steps through the codes. The half step keeps floor()
+* clear of a level the solver leaves a hair below a whole code.
+Vcode  code    0  16
+Bcode0 code0_s 0  v = {vdd_logic} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+Bcode1 code1_s 0  v = {vdd_logic} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bcode2 code2_s 0  v = {vdd_logic} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Bcode3 code3_s 0  v = {vdd_logic} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+Bcode4 code4_s 0  v = {vdd_logic} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 Rcode0 code0_s code0  1k
 Rcode1 code1_s code1  1k
 Rcode2 code2_s code2  1k

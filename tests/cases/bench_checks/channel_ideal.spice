@@ -5,6 +5,7 @@
 * cap_b, as by a loop that carries the photocurrent.
 
 .subckt channel vdd vdd_logic vss det out pd pre rst sel cap_b
++ code0 code1 code2 code3 code4
 Vloop   det    held  0
 Vbias   held   vss   -0.3m
 Fcopy   cap_b  vss   Vloop 1

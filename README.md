@@ -33,13 +33,16 @@ long records. doc/datasheet.rst is the datasheet.
 
 | Block | File | Ports |
 |---|---|---|
-| cmi_core | cells/cmi_core.spice | vdd vss det cap cap_b gn gp vcasp sel_h rst_h |
+| cmi_core | cells/cmi_core.spice | vdd vss det cap cap_b gn gp vcasp sel_h rst_h pd_hb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 |
 | pd_clamp | cells/pd_clamp.spice | vdd vss det gn gp gn_rep gp_rep pd_h pd_hb pre_h pre_hb |
 | bias_ref | cells/bias_ref.spice | vdd vss pd_h pd_hb ibias_p vcasp gn_rep gp_rep |
 | col_buffer | cells/col_buffer.spice | vdd vss cap out ibias_p pd_h |
 | level_shift | cells/level_shift.spice | vdd vdd_logic vss in out outb |
-| channel (top) | cells/channel.spice | vdd vdd_logic vss det out pd pre rst sel cap_b |
+| trim_ctrl | cells/trim_ctrl.spice | vdd vdd_logic vss code0 code1 code2 code3 code4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 |
+| channel (top) | cells/channel.spice | vdd vdd_logic vss det out pd pre rst sel cap_b code0 code1 code2 code3 code4 |
 | sequencer | rtl/sequencer.sv, rtl/clock_gate.sv | clk rst_n start pd pre rst sel sample busy |
+| trim_register | rtl/trim_register.sv | trim_clk rst_n trim_data trim_load hold trim_out trim_code[4:0] |
+| column_logic (logic top) | rtl/column_logic.sv | the sequencer's ports, trim_clk trim_data trim_load trim_out trim_code[4:0] |
 
 A frame runs sleep, wake (250 cycles, replica preset, det held), reset
 (310 cycles), integrate (80 cycles) and sample (20 cycles, strobe in the
@@ -86,6 +89,9 @@ mismatch samples at each corner, and the worst sample is given.
 | flow_violations | at most 0 | 0 | both corners | met, routed sequencer |
 | wake_det_high (own row) | -50 to 50 mV | +34.6 mV | fast | met, extracted core |
 | wake_det_low (own row) | -50 to 50 mV | -150.3 mV | fast | missed, extracted core |
+| trimmed_bias (own row) | -0.5 to 0.5 mV | -0.142 mV, no samples | typical | not signed off, extracted core, datasheet runs of 2026-12-23 |
+| trim_monotonic (own row) | -1 to 1 LSB | -0.079 LSB, no samples | fast | not signed off, extracted core, datasheet runs of 2026-12-23 |
+| trim_step (own row) | 0.05 to 0.25 mV | 0.230 mV (0.177 at slow), no samples | fast | not signed off, extracted core, datasheet runs of 2026-12-23 |
 
 The loop-speed sizing trades matching for speed. Against the sizing before
 it (fresh-clone CI run of commit a643336), A's worst sample fell from 0.956
@@ -149,8 +155,12 @@ BENCH=wake CORNER=slow` runs one bench at one corner, `make gmid` redraws
 doc/gmid.png from a fresh gm/ID sweep, and
 `make crossings` runs each block's bench and the frame at the crossings of
 the specification's ranges (recorded in doc/crossings.rst). `make logic`
-runs the sequencer's testbench and reset test, and `make flow` takes the
-sequencer through the OpenROAD flow. `make datasheet` runs the datasheet's
+runs the sequencer's and the trim register's testbenches and the reset
+test, and `make flow` takes the column logic (sequencer and trim register)
+through the OpenROAD flow. `make register-netlist` rewrites
+benches/lib/trim_register_cells.spice, the trim register in the kit's
+standard cells, which benches/blocks/trim_register.sp simulates for its
+power-down leakage. `make datasheet` runs the datasheet's
 transistor-level cases at three corners (6 min with DATASHEET_JOBS=3) and
 `make datasheet-plots` draws their curves. The sizing deck of the loop,
 `signoff sim benches/sizing/sizing.toml settle_5na --corner fast`, runs the
