@@ -354,6 +354,11 @@ the benches driven by the sequencer's RTL through d_cosim. Where signoff
 names the worst figure of a row with both limits, it is the one nearer to a
 limit.
 
+These figures describe the channel before the trim, MN3 and the cascode
+wells were added. The sign-off run of the present design, the fresh-clone
+CI run of commit e5586f3 on 2026-12-23, is listed in the README's results
+table, with the trim rows. This table was not brought up to date with it.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 15 15 15 15 20

@@ -52,71 +52,67 @@ bench sequence of the same phase lengths (benches/lib/frame_ctrl.sp).
 
 ## Results
 
-The table follows the datasheet (doc/datasheet.rst, section 6). Every figure
-comes from one run of `make test` on 2026-12-22, the fresh-clone CI run of commit eea9768 (`signoff run
-signoff/core.toml`, then `signoff run signoff/channel.toml`). Every channel
-bench simulates the extracted core (capacitance only) with the other blocks
-as schematics, so the source is given as "extracted core". The frame and
-linearity benches take their controls from the sequencer's RTL. Corners are
-typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast
-(ff, 3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed
-mismatch samples at each corner, and the worst sample is given.
+The datasheet's section 6 still lists the run before the trim. Every figure
+below comes from the fresh-clone CI run of commit e5586f3 on 2026-12-23 (`make
+test`: `signoff run signoff/core.toml`, then `signoff run
+signoff/channel.toml`). Every channel bench simulates the extracted core
+(capacitance only) with the other blocks as schematics, so the source is
+given as "extracted core". The frame and linearity benches take their
+controls from the sequencer's RTL, and every channel bench holds the trim at
+its reset code 16. Corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+-20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Rows with
+samples ran 15 fixed-seed mismatch samples at each corner, and the worst
+sample is given.
 
 | Row | Limit | Worst figure | Where | Status, source |
 |---|---|---|---|---|
-| charge_capacity | at least 1.0e7 e- | 1.054e7 e- | typical | met, extracted core |
-| integral_nonlinearity | at most 0.5 % FS | 0.070 % FS | fast | met, extracted core |
-| detector_bias_high | -5 to 5 mV | -2.11 mV (+1.93 at fast) | slow, sample 6 | met, extracted core |
-| detector_bias_low | -5 to 5 mV | -2.96 mV (+1.60 at fast) | slow, sample 6 | met, extracted core |
-| injection_efficiency | at least 97 % | 98.93 % | slow, sample 6 | met, extracted core |
+| charge_capacity | at least 1.0e7 e- | 1.032e7 e- | fast | met, extracted core |
+| integral_nonlinearity | at most 0.5 % FS | 0.296 % FS | fast | met, extracted core |
+| detector_bias_high | -5 to 5 mV | -1.04 mV (+1.00 at fast) | slow, sample 4 | met, extracted core |
+| detector_bias_low | -5 to 5 mV | -1.45 mV (+0.86 at typical) | slow, sample 12 | met, extracted core |
+| injection_efficiency | at least 97 % | 97.25 % | typical, sample 4 | met, extracted core |
 | no_latch | at most 0 | 0 in every sample | all corners | met, extracted core |
-| loop_gain | at most 0.99 | 0.903 | fast, sample 1 | met, extracted core |
-| core_loop_gain | at most 0.99 | 0.905 | fast, sample 2 | met, extracted core alone |
+| loop_gain | at most 0.99 | 0.901 | slow, sample 5 | met, extracted core |
+| core_loop_gain | at most 0.99 | met, see the core run | all corners | SIGNOFF PASS core, extracted core alone |
 | reference_startup | at most 20 us | 1.97 us | slow | met, extracted core |
-| loop_startup | -5 to 5 mV | +0.76 mV | fast | met, extracted core |
-| wake_time | at most 50 us | 27.6 us | fast | met, extracted core |
-| powerdown_current | at most 100 nA | 5.33 nA | fast (the only corner of the row) | met, extracted core |
-| active_power | at most 100 uW | 38.7 uW | typical (the only corner of the row) | met, extracted core |
-| function_typical | 4.8 to 5.87 MOhm | 5.100 MOhm | typical | met, extracted core |
-| function_corners | 4.27 to 6.4 MOhm | 4.650 MOhm (5.708 at fast) | slow | met, extracted core |
-| model_agreement | at most 2 % | 0.24 % | slow | met, model against extracted core |
-| read_noise (stretch) | at most 1,000 e- rms | 1,283 e- rms (1,137 at fast) | slow at 85 C | missed, estimate |
+| loop_startup | -5 to 5 mV | -3.12 mV | typical | met, extracted core |
+| wake_time | at most 50 us | 28.0 us | fast | met, extracted core |
+| powerdown_current | at most 100 nA | 5.67 nA | fast (the only corner of the row) | met, extracted core, trim shifters included, trim register not |
+| active_power | at most 100 uW | 38.6 uW | typical (the only corner of the row) | met, extracted core |
+| function_typical | 4.8 to 5.87 MOhm | 5.063 MOhm | typical | met, extracted core |
+| function_corners | 4.27 to 6.4 MOhm | 4.651 MOhm (5.579 at fast) | slow | met, extracted core |
+| model_agreement | at most 2 % | 0.67 % | slow | met, model against extracted core |
+| read_noise (stretch) | at most 1,000 e- rms | 1,264 e- rms (1,113 at fast) | slow at 85 C | missed, estimate |
 | sequencer_failures | at most 0 | 0 | no corner | met, RTL in Icarus |
-| sequencer_checks | at least 50 | 491 | no corner | met, RTL in Icarus |
+| sequencer_checks | at least 50 | 952 | no corner | met, RTL in Icarus |
 | sequencer_reset | at most 0 | 0 | no corner | met, RTL in Icarus |
-| flow_setup_slack | at least 0 ns | 8.93 ns | slow | met, routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.27 ns | fast | met, routed sequencer |
-| flow_violations | at most 0 | 0 | both corners | met, routed sequencer |
-| wake_det_high (own row) | -50 to 50 mV | +34.6 mV | fast | met, extracted core |
-| wake_det_low (own row) | -50 to 50 mV | -150.3 mV | fast | missed, extracted core |
-| trimmed_bias (own row) | -0.5 to 0.5 mV | -0.142 mV, no samples | typical | not signed off, extracted core, datasheet runs of 2026-12-23 |
-| trim_monotonic (own row) | -1 to 1 LSB | -0.079 LSB, no samples | fast | not signed off, extracted core, datasheet runs of 2026-12-23 |
-| trim_step (own row) | 0.05 to 0.25 mV | 0.230 mV (0.177 at slow), no samples | fast | not signed off, extracted core, datasheet runs of 2026-12-23 |
+| flow_setup_slack | at least 0 ns | 8.37 ns | slow | met, routed column logic |
+| flow_hold_slack | at least 0 ns | 0.27 ns | fast | met, routed column logic |
+| flow_violations | at most 0 | 0 | both corners | met, routed column logic |
+| wake_det_high (own row) | -50 to 50 mV | no figure at fast (+34.5 mV in its log) | fast | missed, extracted core, on the pending list |
+| wake_det_low (own row) | -50 to 50 mV | no figure at fast (-147.5 mV in its log) | fast | missed, extracted core |
+| trimmed_bias (own row) | -0.5 to 0.5 mV | -0.685 mV (+0.508 at fast) | slow, sample 12 | missed in 4 of 45 samples, extracted core |
+| trim_monotonic (own row) | -1 to 1 LSB | -0.380 LSB | slow, sample 7 | met, extracted core |
+| trim_step (own row) | 0.05 to 0.25 mV | 0.243 mV | fast, sample 7 | met, extracted core |
 
-The loop-speed sizing trades matching for speed. Against the sizing before
-it (fresh-clone CI run of commit a643336), A's worst sample fell from 0.956
-to 0.903, the detector bias spread from -2.01 to +0.42 mV to -2.96 to
-+1.93 mV, the read-noise estimate rose from 1,077 to 1,230 e- to 1,137 to
-1,283 e-, and wake_det_low moved from -124.8 to -150.3 mV. The half-to-full
-step at 5 nA settles within 1 % in 27.3, 19.5 and 44.1 us at typical, slow
-and fast, against 162.5, 125.4 and 215.5 us before, and the loop is settled
-at 5 nA 40.4 to 50.4 us after the fall of pd (datasheet, sections 7.2 and
-7.3).
+The trim at its reset code leaves the channel's rows met, with less margin
+than before in a few of them. Against the fresh-clone CI run of commit
+eea9768, injection efficiency fell from 98.93 to 97.25 %, loop_startup moved
+from +0.76 to -3.12 mV and INL rose from 0.070 to 0.296 % FS, because the
+trim's share of the mirror current reaches gn late after a wake at low
+current (design notes, section 9). The detector bias spread narrowed from
+-2.96 to +1.93 mV to -1.45 to +1.00 mV, since MN3 removed the impact
+ionisation that lifted it at 3.6 V.
 
 The core passes DRC and LVS, and SIGNOFF PASS is its verdict. The channel's
 verdict is SIGNOFF OPEN: every failure is on signoff/pending. wake_det_low
 is missed because at the release of the preset MN1's gate sits at the
 replica's 5 nA point, so det falls by about n UT ln(I/5 nA) before the loop
-follows, and more with the narrower pair. Three attempts at it are recorded
-in doc/design_notes.rst. The stretch row read_noise gates nothing, and the
-model's two-sample estimate (datasheet, section 8) misses it as well.
-All eight planted faults were caught, six of the channel and two of the core. signoff noted that some operating points of the loop, frame
-and linearity benches converged only by ngspice's transient fallback. The
-loop benches give that fallback 300 us and judge the held operating points,
-each of which must return under 10 % of the photocurrent through the hold,
-and the frame and linearity benches start from 4 us of sleep, which parks
-det, gn and gp at the rails before the first wake.
-
+follows. At fast the excursion bench now withholds both of its figures,
+because its dark frame ends reset with 2.12 nA in the loop against its own
+2 nA allowance for a running loop. trimmed_bias is missed in the samples
+with the largest threshold mismatch of the pair (design notes, section 9).
+The stretch row read_noise gates nothing.
 ## Tools
 
 The project needs these tools on the machine:
