@@ -494,8 +494,9 @@ what was built and the run that covers it.
        not by construction: a thermometer decoder for 31 lines would add
        about 250 devices to every channel transient, and 320 static devices
        were measured to double the frame run.
-     - trim_monotonic row (worst DNL in every sample) and the planted
-       fault trim_lines_swapped
+     - trim_monotonic row (worst DNL in every sample), and the planted
+       fault trim_lines_swapped, caught in the 17 samples it ran but not
+       in CI (pending list)
    * - G5
      - One code per corner hides the trim's temperature error, and the
        85 C leakage breaks a tight row at 5 nA.

@@ -55,7 +55,9 @@ bench sequence of the same phase lengths (benches/lib/frame_ctrl.sp).
 The datasheet's section 6 still lists the run before the trim. Every figure
 below comes from the fresh-clone CI run of commit e5586f3 on 2026-12-23 (`make
 test`: `signoff run signoff/core.toml`, then `signoff run
-signoff/channel.toml`). Every channel bench simulates the extracted core
+signoff/channel.toml`). That run finished every row (channel spec: 23 of 26
+met, the 3 others on the pending list) and was stopped 45 min in, during its
+faults, because the trim fault ran one sample at a time. Every channel bench simulates the extracted core
 (capacitance only) with the other blocks as schematics, so the source is
 given as "extracted core". The frame and linearity benches take their
 controls from the sequencer's RTL, and every channel bench holds the trim at
@@ -112,7 +114,13 @@ follows. At fast the excursion bench now withholds both of its figures,
 because its dark frame ends reset with 2.12 nA in the loop against its own
 2 nA allowance for a running loop. trimmed_bias is missed in the samples
 with the largest threshold mismatch of the pair (design notes, section 9).
-The stretch row read_noise gates nothing.
+The stretch row read_noise gates nothing. The two core faults were caught.
+The six channel faults had finished, and their records (read in the run's
+folders, since signoff's fault summary was not reached) show each target row
+without a passing figure. The trim fault was caught in
+the 17 samples it ran, but it ran one sample at a time and would have taken
+about 135 min, so it was taken out of the configuration and is on the
+pending list.
 ## Tools
 
 The project needs these tools on the machine:
