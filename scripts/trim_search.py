@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from model_bench import BenchError, field, fill, record, run_deck, sweep, tag  # noqa: E402
+from model_bench import BenchError, environment, field, fill, record, run_deck, sweep, tag  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "trim" / "code_sweep.sp"
@@ -91,28 +91,26 @@ def current_sweep(code, span, name):
 # Measurements
 # ------------------------------------------------------------------------------
 
+def check_carried(expected, carried, places, what):
+    """The loop carries each expected current within 5 % and 1 nA, or the
+    record is of a dead or stuck loop."""
+    error = np.abs(carried - expected) - (CARRIED_WITHIN * expected + CARRIED_LEAKAGE)
+    if np.any(error > 0):
+        worst = int(np.argmax(error))
+        raise measure.NoFigure(f"{what}: {carried[worst]:.4g} A carried {places[worst]}, "
+                               f"so the loop is dead or stuck")
+
+
 def sweep_points(table, what):
-    """Photocurrent, detector bias and carried current of one sweep, after a
-    check that the loop carries the photocurrent at every point."""
+    """Photocurrent and detector bias of one sweep, after a check that the
+    loop carries the photocurrent at every point."""
     current = np.asarray(field(table, "i-sweep", what), dtype=float)
     detector = np.asarray(field(table, "v(det)", what), dtype=float)
     carried = np.asarray(field(table, "i(vcapb)", what), dtype=float)
     if current.size == 0:
         raise BenchError(f"{what}: empty sweep")
-    error = np.abs(carried - current) - (CARRIED_WITHIN * current + CARRIED_LEAKAGE)
-    if np.any(error > 0):
-        worst = int(np.argmax(error))
-        raise measure.NoFigure(f"{what}: {carried[worst]:.4g} A carried for {current[worst]:.4g} A, "
-                               f"so the loop is dead or stuck")
+    check_carried(current, carried, [f"for {value:.4g} A" for value in current], what)
     return current, detector
-
-
-def bias_at(table, current, what):
-    swept, detector = sweep_points(table, what)
-    match = np.nonzero(np.isclose(swept, current, rtol=1e-6, atol=0))[0]
-    if match.size != 1:
-        raise BenchError(f"{what}: {current:.4g} A is not a point of the sweep")
-    return float(detector[match[0]])
 
 
 def code_biases(table, what):
@@ -123,11 +121,7 @@ def code_biases(table, what):
     carried = np.asarray(field(table, "i(vcapb)", what), dtype=float)
     if codes.shape != (CODES,) or not np.allclose(codes, np.arange(CODES)):
         raise BenchError(f"{what}: expected codes 0 to {CODES - 1}")
-    error = np.abs(carried - TRIM_CURRENT) - (CARRIED_WITHIN * TRIM_CURRENT + CARRIED_LEAKAGE)
-    if np.any(error > 0):
-        worst = int(np.argmax(error))
-        raise measure.NoFigure(f"{what}: {carried[worst]:.4g} A carried at code {worst}, "
-                               f"so the loop is dead or stuck")
+    check_carried(np.full(CODES, TRIM_CURRENT), carried, [f"at code {code}" for code in range(CODES)], what)
     return detector
 
 
@@ -166,23 +160,6 @@ def worst(values):
 # Bench
 # ------------------------------------------------------------------------------
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD_LOGIC")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)} (run under signoff)")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name}: no such file {os.environ[name]}")
-    try:
-        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD_LOGIC is not a number") from None
-    if not math.isfinite(vdd_logic) or vdd_logic <= 0:
-        raise BenchError("SIGNOFF_VDD_LOGIC must be positive")
-    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), os.environ["SIGNOFF_NETLIST"], vdd_logic
-
-
 def deck_text(header, netlist, control):
     return fill(DECK.read_text(), {"HEADER": header, "NETLIST": netlist, "CHANNEL": CHANNEL,
                                    "CONTROL": control})
@@ -192,7 +169,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="trim search: code at test, residual bias at the corner")
     parser.parse_args(argv)
     try:
-        folder, header, netlist, vdd_logic = environment()
+        folder, _, _ = environment()
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), os.environ["SIGNOFF_NETLIST"]
         if not DECK.is_file():
             raise BenchError(f"{DECK}: no such deck")
 

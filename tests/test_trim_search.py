@@ -141,10 +141,10 @@ def sweep_table(carried_scale=1.0):
             "i(vcapb)": current * carried_scale}
 
 
-def test_bias_at_reads_the_point_of_the_sweep():
-    assert trim_search.bias_at(sweep_table(), 50e-9, "test") == pytest.approx(4e-4)
-    with pytest.raises(BenchError):
-        trim_search.bias_at(sweep_table(), 75e-9, "test")
+def test_sweep_points_read_every_point():
+    current, detector = trim_search.sweep_points(sweep_table(), "test")
+    assert detector[current == pytest.approx(50e-9)] == pytest.approx(4e-4)
+    assert list(current) == pytest.approx([200e-9, 150e-9, 100e-9, 50e-9])
 
 
 def test_dead_loop_gives_no_figure():
@@ -164,7 +164,7 @@ def test_missing_column_fails():
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD_LOGIC"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert trim_search.main([]) == 1
     assert "run under signoff" in capsys.readouterr().err
