@@ -16,7 +16,10 @@ Between frames the channel is powered down, and on wake a replica of the
 loop presets the mirror gates, so the loop starts near its 5 nA operating
 point instead of from the rails. A 5-bit trim of A, written once at test
 into a serial register, nulls the detector bias of each channel
-(section 9).
+(section 9). The bias figures and the trim hold for a channel settled in
+reset. In a frame that follows a long power-down the detector bias misses
+the -5 to 5 mV rows and the trim code has almost no effect, an open fault
+of the present core (section 9).
 
 Every analog block is a hand-written SPICE subcircuit of the kit's 3.3 V
 devices, except the input devices of the level shifters, which are 1.2 V
@@ -182,8 +185,8 @@ the column logic ties its hold input to the sequencer's busy.
      - serial test clock, unrelated to clk
    * - rst_n
      - input
-     - the sequencer's reset, low active, sets trim_code to the reset code
-       10000
+     - the sequencer's reset, low active, sets the chain and trim_code to
+       the reset code 10000
    * - trim_data
      - input
      - serial data, taken on a rising trim_clk with trim_load low
@@ -525,6 +528,11 @@ were added after that run. Their figures without mismatch samples are
 given in section 9.1, and their 15-sample figures wait for the next
 sign-off run.
 
+The bias rows and the trim rows are judged on a channel settled in reset,
+and on the present core they hold only there. In a frame that follows a
+long power-down the detector bias misses the -5 to 5 mV limit of the bias
+rows and the trim code has almost no effect (section 9).
+
 The core passes DRC and LVS, and its verdict is SIGNOFF PASS. The channel's
 verdict is SIGNOFF OPEN, because wake_det_low is missed (section 12). All
 eight planted faults were caught: the follower's bulk tied to vdd and a
@@ -715,8 +723,11 @@ positive, so the shunt adds to the current that enters the input.
 7.5 Detector bias against current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A sweep of the photocurrent from 5 to 200 nA with no mismatch gives the
-detector bias below. The bias rows of section 6 add the mismatch samples.
+A sweep of the photocurrent from 5 to 200 nA with no mismatch, on a channel
+settled in reset, gives the detector bias below. The bias rows of section 6
+add the mismatch samples. On the present core these figures do not hold in
+a frame that follows a long power-down, where the bias misses the -5 to
+5 mV rows (section 9).
 At the fast corner junction leakage at 85 C lifts the 5 nA point by about
 0.45 mV above the trend of the higher currents.
 
@@ -1097,6 +1108,14 @@ and held. The sign-off's trim search does the same with the process and
 mismatch sample of each corner, then judges that code at the corner's own
 supply and temperature (rows trimmed_bias, trim_monotonic and trim_step).
 
+The trim and every bias figure of this section hold for a channel settled
+in reset. The splitters share one source node q, which falls to its
+leakage level in power-down and at wake is recharged only by MT's current.
+In a frame that follows a long power-down no trim part reaches gn yet, so
+A rests on MP2's 23 units alone. The detector bias then misses the -5 to
+5 mV rows and the trim code has almost no effect. The fault is open
+(design notes, section 9).
+
 9.1 Detector bias against trim code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1296,9 +1315,10 @@ are listed in section 3.
        synchroniser.
    * - chain
      - 4:0
-     - 00000
-     - serial chain, not read by the DAC, cleared by rst_n. Each shift
-       moves it one bit toward bit 4, which drives trim_out.
+     - 10000
+     - serial chain, not read by the DAC. rst_n sets it to the reset code,
+       so a load of an unwritten chain leaves the channel untrimmed. Each
+       shift moves it one bit toward bit 4, which drives trim_out.
 
 A code is written by the sequence below.
 
@@ -1320,8 +1340,8 @@ A code is written by the sequence below.
      - 1
      - high
      - ignored
-     - the chain is copied to trim_code unless a frame runs, and does not
-       shift
+     - the chain is copied to trim_code while the load guard is open
+       (below), and does not shift
 
 The columns are chained from trim_out to the next column's trim_data, so
 a row of N columns is written by 5N shift edges, the code of the last
@@ -1339,13 +1359,14 @@ column first, and one load edge. The interface is timed as below.
      - change at most 20 ns after a rising edge of trim_clk, as the
        previous column's trim_out does (timed in the flow)
    * - busy to the load guard
-     - two flops on trim_clk, so a change of busy governs loads from the
-       third rising edge of trim_clk after it
+     - a frame closes the guard at once, with no trim_clk edge, and a load
+       is taken again from the third rising edge of trim_clk after busy
+       falls. rst_n low does the same, counted from its rise.
 
-A load is refused while a frame runs. The five shift edges of a write
-carry a running frame to the guard before its load edge, but a lone load
-edge after a stopped trim_clk can pass. Codes must therefore be written
-between frames.
+A load is refused while a frame runs or rst_n is low, also when trim_clk
+has stopped. After a frame or a reset, the five shift edges of a write open
+the guard again before its load edge. Codes must be written between
+frames.
 
 10. Curves
 ----------

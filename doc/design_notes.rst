@@ -489,20 +489,21 @@ its cause and fix.
        five times longer, beyond the time CI allows.
      - Open, on the pending list (wake_det_high). The bench's allowance was
        not changed.
-   * - The trim's share reaches gn late after a wake at low current
+   * - In a frame that follows a long power-down the trim's share does
+       not reach gn
      - q is the common source of the splitters, whose gates (0.9 pF) sit on
-       vcasp. vcasp's fall at wake drags q about 0.4 V below its point,
-       and only MT's current (1 nA at 5 nA) lifts it back, over hundreds of
-       us at 5 nA and tens of us at 50 nA.
-       Until then A is lower by up to 3/26 and the bias by up to U_T
-       ln(26/23), about 3 mV.
+       vcasp. In power-down q falls to its leakage level, and at wake only
+       MT's current (1 nA at 5 nA) recharges it. No trim part reaches gn
+       within the frame, so A rests on MP2's 23 units alone, the detector
+       bias misses the -5 to 5 mV rows and the trim code has almost no
+       effect. The bias figures and the trim hold for a channel settled in
+       reset.
      - Open. A clamp that held q at vdd in power-down was tried: vcasp's
        fall still dragged q below its point, and in the dark q's excess
        charge kept 60 pA more in the loop at the end of reset, enough to
        fail the excursion bench's check of a running loop at fast, so it
-       was removed. The loop_startup and injection rows still hold. A
-       preset of q from a replica, or smaller splitters behind a
-       thermometer decoder, would cut the delay.
+       was removed. A preset of q from a replica, or smaller splitters
+       behind a thermometer decoder, would cut the delay.
    * - A load on the first trim_clk edge after reset, or a lone load edge
        in a frame with trim_clk stopped, changed the held code
      - The chain reset to 0, and the load guard followed busy only on

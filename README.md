@@ -79,7 +79,7 @@ sample is given.
 | reference_startup | at most 20 us | 1.97 us | slow | met, extracted core |
 | loop_startup | -5 to 5 mV | -3.12 mV | typical | met, extracted core |
 | wake_time | at most 50 us | 28.0 us | fast | met, extracted core |
-| powerdown_current | at most 100 nA | 5.67 nA | fast (the only corner of the row) | met, extracted core, trim shifters included, trim register not |
+| powerdown_current | at most 100 nA | 5.67 nA | fast (the only corner of the row) | met, extracted core, analog blocks and trim shifters only, without the column logic (the sequencer, which an array shares, and the trim register, pending as trim_register_powerdown) |
 | active_power | at most 100 uW | 38.6 uW | typical (the only corner of the row) | met, extracted core |
 | function_typical | 4.8 to 5.87 MOhm | 5.063 MOhm | typical | met, extracted core |
 | function_corners | 4.27 to 6.4 MOhm | 4.651 MOhm (5.579 at fast) | slow | met, extracted core |
@@ -105,6 +105,12 @@ trim's share of the mirror current reaches gn late after a wake at low
 current (design notes, section 9). The detector bias spread narrowed from
 -2.96 to +1.93 mV to -1.45 to +1.00 mV, since MN3 removed the impact
 ionisation that lifted it at 3.6 V.
+
+The bias and trim rows are judged on a channel settled in reset, and they
+hold only there. In a frame that follows a long power-down no trim part
+reaches gn, so the detector bias misses the -5 to 5 mV limit of
+detector_bias_high and detector_bias_low and the trim code has almost no
+effect. This fault of the core is open (design notes, section 9).
 
 The core passes DRC and LVS, and SIGNOFF PASS is its verdict. The channel's
 verdict is SIGNOFF OPEN: every failure is on signoff/pending. wake_det_low
