@@ -42,12 +42,13 @@ let vdet_min_mv = vdet_lo * 1000
 
 * A det clamp left on takes the photocurrent past the loop, so the bias is
 * printed only where the mirror carries the photocurrent at every point of
-* the sweep, within 5 % plus 1 nA of junction leakage.
+* the sweep, within 10 % plus 1 nA of junction leakage. The output copy
+* MP5 against MP1 alone has a sigma of 2.3 % in mismatch at slow.
 let mirrored = i(vcapb)
 let points = length(mirrored)
 let photo = (vector(40) + 1) * 5n
 if points eq 40
-  let carried_error = abs(mirrored - photo) - (0.05 * photo + 1n)
+  let carried_error = abs(mirrored - photo) - (0.1 * photo + 1n)
   let carried_worst = vecmax(carried_error)
   echo "bias: worst carried error $&carried_worst A beyond the window"
   if carried_worst lt 0

@@ -14,7 +14,7 @@ Xbias vdd 0 pdh pdhb ibias vcasp gnrep gprep bias_ref
 .nodeset v(xbias.vn)=0.5 v(ibias)={vdd-0.9} v(xbias.kick)={vdd}
 
 * core in the reset state, capacitor return through the charge probe
-Xdut  vdd 0 det cap capb gn gp vcasp sel rst pdhb tb0 tb1 tb2 tb3 tb4 tn0 tn1 tn2 tn3 tn4 cmi_core
+Xdut  vdd 0 det cap capb gn gp vcasp sel rst pdhb tb0 tb1 tb2 tb3 tb4 tn0 tn1 tn2 tn3 tn4 q cmi_core
 Vsel  sel  0  {vdd}
 Vrst  rst  0  {vdd}
 

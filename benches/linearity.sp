@@ -35,7 +35,10 @@ Cdet  dm   0   100f
 Cline out  0   2p
 
 * KLU halves the time of each step, which the clock's edges multiply
-.options method=gear reltol=1e-4 itl1=1000 klu
+* The sleep operating point starts with gmin stepping, because a direct
+* Newton step from zero meets a singular matrix at an inner node of one of
+* the parked devices.
+.options method=gear reltol=1e-4 itl1=1000 klu noopiter
 .control
 set wr_vecnames
 set wr_singlescale

@@ -42,6 +42,13 @@ Xmca   vy      vy      vdd   vdd  sg13_hv_pmos  w=300u  l=1u    ng=30   ; stands
 Xmcb   vcasp   vcasp   vy    vy   sg13_hv_pmos  w=200u  l=0.45u ng=20   ; stands for MP3, bulk at source, gm/ID 26, table hv_pmos L=0.45u, width set by the same sweep
 Xmnc   vcasp   vn      vss   vss  sg13_hv_nmos  w=10u   l=2u    ng=1    ; 0.25 uA sink, quarter of MNA
 
+* The start-up kick briefly pulls about ten times the sink's current
+* through MNC, which would take vcasp about 0.15 V past its point. The
+* cascode sources follow vcasp down and would be left below their points,
+* where only the photocurrent's share lifts them again. The capacitor to
+* vdd slows the fall, so vcasp settles from above, within 10 us at slow.
+Xcvc   vcasp   vdd     cap_cmim  w=25.82u  l=25.82u                      ; 1.0 pF, 0.5 pF left 117 mV of undershoot at fast
+
 * ---------------------------------------------------------------------------
 * Loop replica
 * ---------------------------------------------------------------------------

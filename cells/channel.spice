@@ -21,8 +21,18 @@ Xtrim    vdd vdd_logic vss code0 code1 code2 code3 code4 trim_b0 trim_b1 trim_b2
 Xbias    vdd vss pd_h pd_hb ibias_p vcasp gn_rep gp_rep bias_ref
 Xclamp   vdd vss det gn gp gn_rep gp_rep pd_h pd_hb pre_h pre_hb pd_clamp
 Xcore    vdd vss det cap cap_b gn gp vcasp sel_h rst_h pd_hb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
-+        trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 cmi_core
++        trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 q cmi_core
 Xbuf     vdd vss cap out ibias_p pd_h col_buffer
+
+* well junction of the trim splitters
+* Magic extracts no junction between a well and the substrate. The
+* splitters' well (56.68 by 43.4 um in the drawn core) is tied to q, whereas
+* the other wells on nets that move sit on the cascode sources p1 and p2.
+* Its capacitance from ddnwpsub's area and perimeter terms is 126 to 137 fF
+* while q sits 2.4 to 3.2 V above vss. Its leakage by the same terms, about
+* 20 pA at 85 C, is left out, because both the kit's diode and a plain diode
+* with its parameters stall the transient operating point at -20 C.
+Cwell_q    q       vss  131f
 
 * estimated wire loads
 * The bias lines run the height of the column beside the array, about 1 mm

@@ -3,7 +3,7 @@
 * ==========================================================================
 
 .subckt cmi_core vdd vss det cap cap_b gn gp vcasp sel_h rst_h pd_hb
-+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 q
 
 * ---------------------------------------------------------------------------
 * NMOS pair
@@ -38,12 +38,15 @@ Xmp3  gp    vcasp  p1     p1   sg13_hv_pmos  w=51u     l=1.5u   ng=30  ; unit ca
 Xmp2  p2    gp     vdd    vdd  sg13_hv_pmos  w=39.1u   l=1.5u   ng=23  ; with the trim block's 3 units A = 26/30, sigma(A) 1.5 to 2 %
 Xmp4  gn    vcasp  p2     p2   sg13_hv_pmos  w=39.1u   l=1.5u   ng=23  ; same count as MP2, equal current density
 
-* MP4's well floats in power-down, and p2 sank to 0.1 V. MP2's few nA then
-* took hundreds of us to lift it at wake, with MP4 off and gn starved. p2
-* and p5 are held at vdd in power-down, as gp is. p1 is left free, because
-* from vdd its charge kept the dark loop's current up at the end of reset.
+* The cascode sources p2, p5 and q float in power-down and sink towards
+* vss, and at wake only their own few nA would lift them again, with the
+* cascodes off until then. They are held at vdd in power-down, as gp is,
+* and fall to their points through their cascodes while the preset holds
+* gn. p1 is left free, because from vdd its charge kept the dark loop's
+* current up at the end of reset.
 Xmc2  p2    pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as the gp clamp, 20 kOhm, off in a frame
 Xmc5  p5    pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as Xmc2
+Xmcq  q     pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as Xmc2, q falls 0.3 to 0.4 V at wake
 
 * ---------------------------------------------------------------------------
 * Output copy, N = 1
@@ -70,7 +73,9 @@ Xcint cap   cap_b  cap_cmim    w=31.56u  l=31.56u                      ; 1.494 p
 * The splitters share one well tied to q, so their drain leakage comes out
 * of the split current. MX holds the dump about as far above vss as MN2
 * holds gn, so every splitter drain sits near gn's voltage, leaks alike and
-* keeps its share of the current.
+* keeps its share of the current. q is a port only so that the channel can
+* add the well's junction to the substrate, which the extraction leaves out.
+
 Xmt   q     gp     vdd    vdd  sg13_hv_pmos  w=10.2u   l=1.5u   ng=6   ; MP2 unit, drain at q, 0.3 to 0.4 V across it
 
 Xms0  d0    vcasp  q      q    sg13_hv_pmos  w=1.7u    l=4u     ng=1   ; splitter unit, WL 6.8 um2, sigma 5 %, DNL sigma 0.3 LSB at code 16

@@ -16,10 +16,8 @@ Between frames the channel is powered down, and on wake a replica of the
 loop presets the mirror gates, so the loop starts near its 5 nA operating
 point instead of from the rails. A 5-bit trim of A, written once at test
 into a serial register, nulls the detector bias of each channel
-(section 9). The bias figures and the trim hold for a channel settled in
-reset. In a frame that follows a long power-down the detector bias misses
-the -5 to 5 mV rows and the trim code has almost no effect, an open fault
-of the present core (section 9).
+(section 9). The bias and the trim hold in a frame that follows a long
+power-down as well as in a loop settled in reset.
 
 Every analog block is a hand-written SPICE subcircuit of the kit's 3.3 V
 devices, except the input devices of the level shifters, which are 1.2 V
@@ -64,8 +62,8 @@ The blocks are listed in the following table.
      - NMOS pair MN1 and MN2 (11 um and 10 um by 10 um), cascode mirror
        MP1 to MP6 of one 1.7 um by 1.5 um PMOS finger (A = 26/30 at the
        reset code, output copy N = 1), trim DAC (MT, 36 splitters and
-       the dump diode MX),
-       select and reset switches, Cint (cap_cmim, 31.56 um square)
+       the dump diode MX), power-down clamps of the cascode sources p2, p5
+       and q, select and reset switches, Cint (cap_cmim, 31.56 um square)
    * - pd_clamp
      - cells/pd_clamp.spice
      - sleep clamps of det, gn and gp, det held through wake, replica
@@ -73,7 +71,8 @@ The blocks are listed in the following table.
    * - bias_ref
      - cells/bias_ref.spice
      - beta multiplier on rppd (1 uA units) with start-up kick, vcasp from
-       two stacked PMOS diodes, loop replica at 0.5 and 0.25 uA
+       two stacked PMOS diodes with 1 pF to vdd, loop replica at 0.5 and
+       0.25 uA
    * - col_buffer
      - cells/col_buffer.spice
      - PMOS source follower with its bulk at its source, eight 1 uA bias
@@ -358,9 +357,9 @@ names the worst figure of a row with both limits, it is the one nearer to a
 limit.
 
 These figures describe the channel before the trim, MN3 and the cascode
-wells were added. The sign-off run of the present design, the fresh-clone
-CI run of commit e5586f3 on 2026-12-23, is listed in the README's results
-table, with the trim rows. This table was not brought up to date with it.
+wells were added. The sign-off run of the present design is listed in the
+README's results table, with the trim and frame rows. This table was not
+brought up to date with it.
 
 .. list-table::
    :header-rows: 1
@@ -528,10 +527,11 @@ were added after that run. Their figures without mismatch samples are
 given in section 9.1, and their 15-sample figures wait for the next
 sign-off run.
 
-The bias rows and the trim rows are judged on a channel settled in reset,
-and on the present core they hold only there. In a frame that follows a
-long power-down the detector bias misses the -5 to 5 mV limit of the bias
-rows and the trim code has almost no effect (section 9).
+The bias rows of the specification and the trim rows are judged on a loop
+settled in reset. The design's own rows frame_bias_high and frame_bias_low
+hold the same -5 to 5 mV over the integration window of a frame from the
+sleep operating point, at 5, 10 and 200 nA. In the sign-off run listed in
+the README they read -2.39 to +2.76 mV over the 45 samples, extracted core.
 
 The core passes DRC and LVS, and its verdict is SIGNOFF PASS. The channel's
 verdict is SIGNOFF OPEN, because wake_det_low is missed (section 12). All
@@ -580,10 +580,7 @@ cases (benches/datasheet/), run by ``make datasheet`` on 2026-12-22 at the
 typical, slow and fast corners on the extracted core, with no mismatch
 samples. They are not rows of the specification and gate nothing. They
 describe the core before the trim (section 9), MN3 and the cascode wells
-were added, and were not run again on the present core. Note that on the
-present core the trim's share of the mirror reaches gn late after a wake at
-low current (design notes, section 9), so the settling and wake cases at
-5 nA will read longer.
+were added, and were not run again on the present core.
 
 7.1 Full-well charge
 ~~~~~~~~~~~~~~~~~~~~
@@ -725,9 +722,7 @@ positive, so the shunt adds to the current that enters the input.
 
 A sweep of the photocurrent from 5 to 200 nA with no mismatch, on a channel
 settled in reset, gives the detector bias below. The bias rows of section 6
-add the mismatch samples. On the present core these figures do not hold in
-a frame that follows a long power-down, where the bias misses the -5 to
-5 mV rows (section 9).
+add the mismatch samples, and the frame rows the frames from sleep.
 At the fast corner junction leakage at 85 C lifts the 5 nA point by about
 0.45 mV above the trend of the higher currents.
 
@@ -1108,13 +1103,13 @@ and held. The sign-off's trim search does the same with the process and
 mismatch sample of each corner, then judges that code at the corner's own
 supply and temperature (rows trimmed_bias, trim_monotonic and trim_step).
 
-The trim and every bias figure of this section hold for a channel settled
-in reset. The splitters share one source node q, which falls to its
-leakage level in power-down and at wake is recharged only by MT's current.
-In a frame that follows a long power-down no trim part reaches gn yet, so
-A rests on MP2's 23 units alone. The detector bias then misses the -5 to
-5 mV rows and the trim code has almost no effect. The fault is open
-(design notes, section 9).
+The splitters share one source node q, which is held at vdd in
+power-down and falls to its point through the splitters during the wake
+phase, while the preset still holds gn. The trim therefore acts from the
+first frame after a long power-down. In a frame from the sleep operating
+point at 50 nA and typical, codes 0, 16 and 31 give -3.40, -0.07 and
++2.79 mV over the integration window (extracted core, nominal, one frame
+per code), the span that the settled sweep of section 9.1 gives.
 
 9.1 Detector bias against trim code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

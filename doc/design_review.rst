@@ -613,3 +613,22 @@ the schematic. The findings and what was done follow.
      - low
      - Not changed, because the register drives the pins before a frame.
      - none
+
+Frames from the sleep operating point, run on the drawn core after the trim
+had landed, showed one more failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - After a long power-down the trim's source q started low, so the
+       frame bias missed 5 mV.
+     - high
+     - q held at vdd in sleep, 1 pF on vcasp against its wake overshoot.
+     - frame_bias rows, loop_startup, injection_efficiency

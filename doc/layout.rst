@@ -4,15 +4,10 @@ Layout of the CMI core
 1. Floorplan
 ------------
 
-The capacitance figures below were extracted before the last change of the
-clamps and of MP3's well (the q clamp and MC1 removed, MP3's well back on
-p1), and were not extracted again; doc/layout_core.png is drawn from the
-present GDS.
-
 The core cell cmi_core contains the NMOS pair with its cascode MN3, the
 cascode PMOS mirror with its output copy, the detector-bias trim (MT, the 36
 splitters, their ten switches and the dump diode MX), the power-down clamps
-(MC2 and MC5 on the cascode sources p2 and p5), the
+(MC2, MC5 and MCQ on the cascode sources p2, p5 and q), the
 select and reset switches and the 1.5 pF integration capacitor. It is drawn by
 scripts/layout_core.py with gdstk (``make layout``, which writes
 build/gds/cmi_core.gds) and measures 125.2 um by 165.3 um, 20,687 um2.
@@ -49,8 +44,8 @@ left column, followed by the trim block on the right.
        select switch.
    * - Mirror array (MP1, MP2, MT, MP5)
      - Seven rows of the PMOS unit on top.
-   * - Power-down clamps MC2, MC5
-     - One row of two fingers right of the q trunk, level with the mirror
+   * - Power-down clamps MC2, MC5, MCQ
+     - One row of three fingers right of the q trunk, level with the mirror
        array's lowest row.
    * - Splitter array
      - Four rows of the splitter unit right of MP6, above the capacitor's
@@ -89,7 +84,7 @@ channel, and the dump trunk joins the three Xmsd splitters to the dump
 switches and MX. The trim_b0 to trim_b4 and trim_n0 to trim_n4 tracks on
 that channel run out to the cell's right edge.
 
-The four clamps sit in a bay of the mirror's vdd well, above the
+The three clamps sit in a bay of the mirror's vdd well, above the
 splitters' q well and 7.5 um clear of it, and above MP6's well below the
 seam. Their row has the channel of the mirror's
 lowest row, with pd_hb in place of gp, so the p1, p2, p5, vdd and q tracks
@@ -294,6 +289,9 @@ below.
    * - pd_hb
      - Metal2
      - the clamps' gate track, at the right edge
+   * - q
+     - Metal3
+     - the q trunk, at its lower end
 
 6. Verification
 ---------------
@@ -309,6 +307,11 @@ The extracted wiring capacitance of the main nets is listed below. Each
 figure is the sum of the capacitors of that net in
 build/extracted/cmi_core.spice, from ``signoff extract signoff/core.toml
 cmi_core`` on 2026-12-23. The previous core had no MN3 and no trim block.
+Magic extracts no junction between a well and the substrate. The channel
+therefore adds the capacitance of the splitters' q well (56.7 by 43.4 um,
+131 fF from the kit's ddnwpsub terms) on the core's port q, without its
+leakage of about 20 pA at 85 C. The wells of MP3 and MP4 on p1 and p2 have
+no junction in any view.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +346,7 @@ cmi_core`` on 2026-12-23. The previous core had no MN3 and no trim block.
      - 142
      - mirror gates, MP3 and MN3 drains
    * - p1, p2, p5
-     - 111, 118, 105
+     - 117, 116, 104
      - 105, 107, 99
      - cascode sources and their clamps
    * - vcasp
@@ -351,9 +354,9 @@ cmi_core`` on 2026-12-23. The previous core had no MN3 and no trim block.
      - not listed
      - cascode and splitter gates
    * - q
-     - 127
+     - 128
      - none
-     - MT drains and splitter sources
+     - MT drains, splitter sources and MCQ
    * - d0 to d4
      - 17, 23, 35, 43, 42
      - none
@@ -363,7 +366,7 @@ cmi_core`` on 2026-12-23. The previous core had no MN3 and no trim block.
      - none
      - Xmsd drains, dump switches and MX
    * - all capacitors
-     - 798
+     - 768
      - 572
      - sum of the extracted netlist's capacitors
 

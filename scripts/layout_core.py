@@ -173,10 +173,10 @@ DUMPS = tuple((f"d{bit}", f"trim_n{bit}", "dump") for bit in BITS)
 STEERS = tuple((f"d{bit}", f"trim_b{bit}", "gn") for bit in BITS)
 DIODE = (("vss", "dump", "dump"),)
 
-# Power-down clamps MC2 and MC5, which hold the cascode sources p2 and p5
-# at vdd. Their channel repeats the mirror's lowest one, with pd_hb
+# Power-down clamps MC2, MC5 and MCQ, which hold the cascode sources p2, p5
+# and q at vdd. Their channel repeats the mirror's lowest one, with pd_hb
 # in place of gp, so their drains and sources lie on the mirror's own tracks.
-CLAMP = (("p2", "pd_hb", "vdd"), ("p5", "pd_hb", "vdd"))
+CLAMP = (("p2", "pd_hb", "vdd"), ("p5", "pd_hb", "vdd"), ("q", "pd_hb", "vdd"))
 
 # Metal2 tracks of each channel, bottom first. A splitter row keeps only the
 # tracks it uses, seven in every row, so the row pitch stays even. gn and gp
@@ -586,6 +586,9 @@ def build():
     for net in TRIM_PORTS:
         core.label(net, METAL2, edge - 0.3, level[net])
     core.trunks()
+
+    # q is a port for the well junction that the channel adds
+    core.label("q", METAL3, trim["q"], min(core.junctions[("q", trim["q"])]))
 
     # Every device is a thick-oxide one, so one ThickGateOx box covers them all
     core.box(THICK_OXIDE, mn3_x - 1.0, -1.0, edge, top)

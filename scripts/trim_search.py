@@ -37,8 +37,9 @@ RESET_CODE = 16
 # a running loop.
 RESIDUAL_SWEEP = (200e-9, 5e-9, -5e-9)
 
-# carried current within 5 % and 1 nA of the photocurrent, as the bias bench
-CARRIED_WITHIN = 0.05
+# carried current within 10 % and 1 nA of the photocurrent, as the bias and
+# loop benches, since MP5 against MP1 alone has a sigma of 2.3 % at slow
+CARRIED_WITHIN = 0.10
 CARRIED_LEAKAGE = 1e-9
 
 
@@ -92,7 +93,7 @@ def current_sweep(code, span, name):
 # ------------------------------------------------------------------------------
 
 def check_carried(expected, carried, places, what):
-    """The loop carries each expected current within 5 % and 1 nA, or the
+    """The loop carries each expected current within 10 % and 1 nA, or the
     record is of a dead or stuck loop."""
     error = np.abs(carried - expected) - (CARRIED_WITHIN * expected + CARRIED_LEAKAGE)
     if np.any(error > 0):

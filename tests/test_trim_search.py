@@ -156,6 +156,15 @@ def test_dead_loop_gives_no_figure():
         trim_search.sweep_points(table, "test")
 
 
+def test_mirror_mismatch_is_not_a_dead_loop():
+    current, _ = trim_search.sweep_points(sweep_table(carried_scale=0.93), "test")
+    assert len(current) == 4
+    with pytest.raises(measure.NoFigure):
+        trim_search.sweep_points(sweep_table(carried_scale=0.85), "test")
+    with pytest.raises(measure.NoFigure):
+        trim_search.sweep_points(sweep_table(carried_scale=1.15), "test")
+
+
 def test_missing_column_fails():
     table = sweep_table()
     del table["v(det)"]

@@ -50,7 +50,7 @@ Rgnf    gn      gnf     1e15
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xcore   vdd 0 det cap cap_b gn gp vcasp sel_h rst_h pd_hb tb0 tb1 tb2 tb3 tb4 tn0 tn1 tn2 tn3 tn4  cmi_core
+Xcore   vdd 0 det cap cap_b gn gp vcasp sel_h rst_h pd_hb tb0 tb1 tb2 tb3 tb4 tn0 tn1 tn2 tn3 tn4 q  cmi_core
 
 * trim lines at the reset code 16
 Vtb0    tb0     0       0

@@ -18,7 +18,7 @@ Vrsth  rsth   0  0
 Xbias  vdd 0 pdh pdhb ibias vcasp gnrep gprep bias_ref
 Xclamp vdd 0 det gn gp gnrep gprep pdh pdhb preh prehb pd_clamp
 Xcore  vdd 0 det cap capb gn gp vcasp selh rsth pdhb trim0 trim1 trim2 trim3 trim4
-+      trimn0 trimn1 trimn2 trimn3 trimn4 cmi_core
++      trimn0 trimn1 trimn2 trimn3 trimn4 q cmi_core
 Xbuf   vdd 0 cap out ibias pdh col_buffer
 Cwire  cap 0 @CAP_WIRE@
 Cline  out 0 @LINE_LOAD@

@@ -28,7 +28,7 @@ Cwsel  selh  0  @SEL_WIRE@
 Xbias  vdd 0 pdh pdhb ibias vcasp gnrep gprep bias_ref
 Xclamp vdd 0 det gn gp gnrep gprep pdh pdhb preh prehb pd_clamp
 * trim lines tied to the reset code 16, bits then complements
-Xcore  vdd 0 det cap capb gn gp vcasp selh rsth pdhb 0 0 0 0 vdd vdd vdd vdd vdd 0 cmi_core
+Xcore  vdd 0 det cap capb gn gp vcasp selh rsth pdhb 0 0 0 0 vdd vdd vdd vdd vdd 0 q cmi_core
 Xbuf   vdd 0 cap out ibias pdh col_buffer
 Cwire  cap 0 @CAP_WIRE@
 Cline  out 0 @LINE_LOAD@
