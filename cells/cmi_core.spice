@@ -33,7 +33,9 @@ Xmp1  p1    gp     vdd    vdd  sg13_hv_pmos  w=51u     l=1.5u   ng=30  ; gm/ID 2
 * drain current to its well (0.11 nA at 5 nA, ff and 85 C) then comes from
 * MP2's current instead of from vdd, and no longer adds to gn. With MP3's
 * well on vdd the loop's operating points no longer converged directly.
-* MP6 keeps its well on vdd.
+* MP6 sits in a well on p5 as well. On vdd its body effect held p5 58 mV
+* above p1 at ff, 3.0 V and 85 C, and MP5 left saturation before MP1 at
+* high current.
 Xmp3  gp    vcasp  p1     p1   sg13_hv_pmos  w=51u     l=1.5u   ng=30  ; unit cascode, Vsg 0.57 V at 220 nA typical
 Xmp2  p2    gp     vdd    vdd  sg13_hv_pmos  w=39.1u   l=1.5u   ng=23  ; with the trim block's 3 units A = 26/30, sigma(A) 1.5 to 2 %
 Xmp4  gn    vcasp  p2     p2   sg13_hv_pmos  w=39.1u   l=1.5u   ng=23  ; same count as MP2, equal current density
@@ -52,7 +54,7 @@ Xmcq  q     pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as Xmc2
 * Output copy, N = 1
 * ---------------------------------------------------------------------------
 Xmp5  p5    gp     vdd    vdd  sg13_hv_pmos  w=51u     l=1.5u   ng=30  ; same count as MP1
-Xmp6  pout  vcasp  p5     vdd  sg13_hv_pmos  w=51u     l=1.5u   ng=30  ; same count as MP3, output flat up to 1.3 V on cap
+Xmp6  pout  vcasp  p5     p5   sg13_hv_pmos  w=51u     l=1.5u   ng=30  ; same count as MP3, output flat up to 1.3 V on cap
 
 * ---------------------------------------------------------------------------
 * Select, reset and integration capacitor

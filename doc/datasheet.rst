@@ -1117,10 +1117,10 @@ per code), the span that the settled sweep of section 9.1 gives.
 The channel is held in reset at 50 nA with a 20 MOhm shunt, and the code
 is swept from 0 to 31 at each corner's own supply and temperature, with no
 mismatch samples. The figures below come from the datasheet runs of
-2026-12-23 on the extracted core as it stood before its last change (MP6's
-well back on vdd, clamps on p1, p2 and p5 in place of one on q), which
-does not move these DC figures (``scripts/datasheet_runs.sh
-build/datasheet``, which ``make datasheet`` runs). The differential
+2026-12-23 on an earlier state of the extracted core, before the clamp on
+q, the capacitor on vcasp and MP6's well on p5, and were not run again on
+the present core (``scripts/datasheet_runs.sh build/datasheet``, which
+``make datasheet`` runs). The differential
 nonlinearity is each step over the mean step, less one.
 
 .. list-table::

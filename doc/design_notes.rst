@@ -514,7 +514,18 @@ its cause and fix.
        200 nA, and the injection bench reads its efficiency over the same
        window. The channel adds the q well's junction to the substrate,
        which the extraction leaves out.
-   * - The well junction of q, taken as the kit's ddnwpsub diode on the
+   * - INL at ff, 3.0 V and 85 C read 0.329 % FS on the extracted core
+       (the earlier core 0.511 %), against 0.5 %, and the linearity rows
+       ran only at the three locked corners
+     - MP6's well was on vdd, so its body effect held p5 above p1 (58 mV
+       at that crossing), and MP5 left saturation before MP1 at high
+       current, when the mirror's saturation voltage grows at 85 C.
+     - MP6 sits in a well on p5, which its clamp MC5 holds at vdd in
+       power-down, and the side ties of its well rise to the p5 bar. The
+       crossing gives 0.056 % FS and 1.055e7 electrons (``signoff sim
+       signoff/channel.toml linearity --corner fast --at vdd=3.0 --at
+       vdd_logic=1.08``), and it is a row of the configuration
+       (integral_nonlinearity_fast_low).
        channel's q port, stopped the frame and linearity benches at slow
        with no operating point, and a plain diode with ddnwpsub's
        parameters did the same

@@ -614,8 +614,9 @@ the schematic. The findings and what was done follow.
      - Not changed, because the register drives the pins before a frame.
      - none
 
-Frames from the sleep operating point, run on the drawn core after the trim
-had landed, showed one more failing case.
+Frames from the sleep operating point and the linearity frames at a
+crossing, run on the drawn core after the trim had landed, showed two more
+failing cases.
 
 .. list-table::
    :header-rows: 1
@@ -632,3 +633,9 @@ had landed, showed one more failing case.
      - high
      - q held at vdd in sleep, 1 pF on vcasp against its wake overshoot.
      - frame_bias rows, loop_startup, injection_efficiency
+   * - K2
+     - At ff, 3.0 V and 85 C, MP6's body effect left MP5 short of
+       saturation at 220 nA, and INL reached 0.51 %.
+     - medium
+     - MP6's well tied to p5.
+     - integral_nonlinearity_fast_low row

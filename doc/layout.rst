@@ -166,11 +166,10 @@ section 9).
 3. Wells
 --------
 
-MP3 and MP4 sit in wells tied to their own sources, the splitters sit in a
-well tied to q, and the mirror and MP6 sit in two wells on vdd. Every
-well is tied by ntap strips inside it, and wells on different nets stand at
-least 1.8 um apart (NW.b1). The two vdd wells are not merged, and each
-has ties of its own. The wells are listed below.
+MP3, MP4 and MP6 sit in wells tied to their own sources, the splitters sit
+in a well tied to q, and the mirror sits in a well on vdd. Every well is
+tied by ntap strips inside it, and wells on different nets stand at least
+1.8 um apart (NW.b1). The wells are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +178,7 @@ has ties of its own. The wells are listed below.
    * - Devices
      - Net
      - Ties
-   * - MP1, MP2, MT, MP5, MC2, MC5
+   * - MP1, MP2, MT, MP5, MC2, MC5, MCQ
      - vdd
      - below, between and above the mirror rows, the lowest drawn out under
        the clamps
@@ -190,9 +189,9 @@ has ties of its own. The wells are listed below.
      - p2
      - below, between and above its rows
    * - MP6
-     - vdd
-     - one strip up each side, joined in Metal1 across the seam to the
-       mirror's lowest tie
+     - p5
+     - one strip up each side, joined in Metal1 to the p5 bar above the
+       block
    * - Xms0 to Xms4, Xmsg, Xmsd
      - q
      - below, between and above the splitter rows
@@ -346,7 +345,7 @@ no junction in any view.
      - 142
      - mirror gates, MP3 and MN3 drains
    * - p1, p2, p5
-     - 117, 116, 104
+     - 117, 116, 116
      - 105, 107, 99
      - cascode sources and their clamps
    * - vcasp
@@ -366,7 +365,7 @@ no junction in any view.
      - none
      - Xmsd drains, dump switches and MX
    * - all capacitors
-     - 768
+     - 762
      - 572
      - sum of the extracted netlist's capacitors
 

@@ -390,9 +390,8 @@ class Core:
     # other across the 0.32 um gap and a Metal1 strap over both carries pout
     # straight down to the select switch. Sources and gates rise to their
     # Metal2 bars above the block, and pout crosses no other wire. The side
-    # ties rise in Metal1 over the bars to the mirror's lowest tie, which
-    # brings vdd, so the two wells stay apart.
-    def output(self, x, y, switch_y, bars, trunks, tie_y):
+    # ties rise in Metal1 to the p5 bar, so MP6's well sits on its source.
+    def output(self, x, y, switch_y, bars, trunks):
         island = PMOS_L + 2 * DIFF_END
         right = x + PMOS_PITCH + island
         for number in range(OUTPUT_ROWS):
@@ -406,16 +405,17 @@ class Core:
         self.box(METAL1, x + island - 0.23, y, x + PMOS_PITCH + 0.23, top)
         self.box(METAL1, pout_x - 0.08, switch_y, pout_x + 0.08, y + 0.1)
 
-        # side ties up to the mirror's vdd tie
+        # side ties up to the p5 bar
         sides = (x - TIE_GAP - TIE_WIDTH, right + TIE_GAP)
         for tie_x in sides:
-            self.strip(tie_x, y, tie_x + TIE_WIDTH, top, "vdd")
-            self.box(METAL1, tie_x, top, tie_x + TIE_WIDTH, tie_y)
+            self.strip(tie_x, y, tie_x + TIE_WIDTH, top, "p5")
+            self.box(METAL1, tie_x, top, tie_x + TIE_WIDTH, bars["p5"] + VIA_PAD / 2)
         self.box(NWELL, sides[0] - WELL_MARGIN, y - WELL_MARGIN, sides[1] + TIE_WIDTH + WELL_MARGIN, top + WELL_MARGIN)
 
         # sources and gates up to their bars
         gate_bottom = y - HEAD_CONT - CONT_SIZE / 2 - 0.13
         straps = [("p5", x + 0.15, y, 0.08), ("p5", right - 0.15, y, 0.08)]
+        straps += [("p5", tie_x + TIE_WIDTH / 2, top, 0.3) for tie_x in sides]
         straps += [("vcasp", x + column * PMOS_PITCH + island / 2, gate_bottom, 0.13) for column in (0, 1)]
         for net, sx, bottom, half in straps:
             self.box(METAL1, sx - half, bottom, sx + half, bars[net])
@@ -540,7 +540,7 @@ def build():
     seam = max(cascode_top, output_top + WELL_MARGIN)
     bars = {"vcasp": seam + 0.3, "p5": seam + 1.0}
     tie_base = seam + WELL_GAP + WELL_MARGIN - 0.3
-    core.output(output_x, output_y, switch_y, bars, (core.left, {"vcasp": trim["vcasp"]}), tie_base + 0.6)
+    core.output(output_x, output_y, switch_y, bars, (core.left, {"vcasp": trim["vcasp"]}))
 
     top = core.array(ROW_X, seam + WELL_GAP, MIRROR_ROWS, MIRROR, MIRROR_TRACKS, "vdd", bus="gp",
                      trunks=(core.left, {"q": trim["q"]}))

@@ -94,6 +94,7 @@ samples at each corner, and the worst sample is given.
 | flow_setup_slack | at least 0 ns | 8.37 ns | slow | met, routed column logic |
 | flow_hold_slack | at least 0 ns | 0.27 ns | fast | met, routed column logic |
 | flow_violations | at most 0 | 0 | both corners | met, routed column logic |
+| integral_nonlinearity_fast_low (own row) | at most 0.5 % FS | 0.056 % FS | fast at 3.0 V, logic 1.08 V | met, extracted core, from `signoff sim` of the linearity bench at that crossing |
 | frame_bias_high (own row) | -5 to 5 mV | +2.76 mV | fast, sample 4 | met, extracted core, frame from sleep |
 | frame_bias_low (own row) | -5 to 5 mV | -2.39 mV | slow, sample 5 | met, extracted core, frame from sleep |
 | wake_det_high (own row) | -50 to 50 mV | no figure at fast (+37.0 mV in its log) | fast | missed, extracted core, on the pending list |
