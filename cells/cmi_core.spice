@@ -76,7 +76,8 @@ Xcint cap   cap_b  cap_cmim    w=31.56u  l=31.56u                      ; 1.494 p
 * of the split current. MX holds the dump about as far above vss as MN2
 * holds gn, so every splitter drain sits near gn's voltage, leaks alike and
 * keeps its share of the current. q is a port only so that the channel can
-* add the well's junction to the substrate, which the extraction leaves out.
+* add the capacitance of the well's junction to the substrate, which the
+* extraction leaves out.
 
 Xmt   q     gp     vdd    vdd  sg13_hv_pmos  w=10.2u   l=1.5u   ng=6   ; MP2 unit, drain at q, 0.3 to 0.4 V across it
 

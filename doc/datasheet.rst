@@ -531,7 +531,7 @@ The bias rows of the specification and the trim rows are judged on a loop
 settled in reset. The design's own rows frame_bias_high and frame_bias_low
 hold the same -5 to 5 mV over the integration window of a frame from the
 sleep operating point, at 5, 10 and 200 nA. In the sign-off run listed in
-the README they read -2.39 to +2.76 mV over the 45 samples, extracted core.
+the README they read -2.39 to +2.75 mV over the 45 samples, extracted core.
 
 The core passes DRC and LVS, and its verdict is SIGNOFF PASS. The channel's
 verdict is SIGNOFF OPEN, because wake_det_low is missed (section 12). All

@@ -507,13 +507,13 @@ its cause and fix.
        from vcasp to vdd in bias_ref removes the overshoot (0.5 pF left
        117 mV at fast). q then falls to its point through the splitters
        while the preset still holds gn, within 0.01 V by the release at
-       typical. The frame bias at typical on the extracted core reads -0.23
-       to +0.15 mV, and the codes span 6.2 mV in a frame from sleep at
-       50 nA. The start-up bench now frames from the sleep operating point,
+       typical on the schematic. With no mismatch, the frame bias at
+       typical on the extracted core read -0.23 to +0.15 mV, and the codes
+       spanned 6.2 mV in a frame from sleep at 50 nA. The start-up bench now frames from the sleep operating point,
        the frame_bias bench holds the bias over integration at 5, 10 and
        200 nA, and the injection bench reads its efficiency over the same
-       window. The channel adds the q well's junction to the substrate,
-       which the extraction leaves out.
+       window. The channel adds the capacitance of the q well's junction to
+       the substrate, which the extraction leaves out.
    * - INL at ff, 3.0 V and 85 C read 0.329 % FS on the extracted core
        (the earlier core 0.511 %), against 0.5 %, and the linearity rows
        ran only at the three locked corners

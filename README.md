@@ -53,54 +53,52 @@ bench sequence of the same phase lengths (benches/lib/frame_ctrl.sp).
 ## Results
 
 The datasheet's section 6 still lists an earlier run. Every figure below
-comes from one sign-off run of the working tree that became the commit
-after d54e35d, on 2026-12-23 (`signoff run signoff/core.toml`, then
-`signoff run signoff/channel.toml`, not from a fresh clone), except
-loop_startup, which comes from `signoff sim signoff/channel.toml startup`
-at the three corners after the start-up bench's check was corrected, and
-model_agreement at typical, from `signoff sim signoff/channel.toml model
---corner typical` after the frame deck's operating point was started with
-gmin stepping. Every channel bench
-simulates the extracted core (capacitance only) with the other blocks as
-schematics, so the source is given as "extracted core". The frame and
-linearity benches take their controls from the sequencer's RTL, and every
-channel bench holds the trim at its reset code 16. Corners are typical
-(tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff,
-3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed mismatch
-samples at each corner, and the worst sample is given.
+comes from the fresh-clone CI run of commit 3d9458b on 2026-12-23 (`bash
+.ci/run` with an empty HOME and shared/ beside the clone, which runs `make
+test`: `signoff run signoff/core.toml`, then `signoff run
+signoff/channel.toml`). It took 45 min on 8 cores. The core's verdict was
+SIGNOFF PASS, and the channel's SIGNOFF OPEN, with 26 of 29 rows met, the
+other 3 on the pending list, and all six planted faults caught. Every
+channel bench simulates the extracted core (capacitance only) with the
+other blocks as schematics, so the source is given as "extracted core".
+The frame and linearity benches take their controls from the sequencer's
+RTL, and every channel bench holds the trim at its reset code 16. Corners
+are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and
+fast (ff, 3.6 V, 85 C, bcs passives). Rows with samples ran 15 fixed-seed
+mismatch samples at each corner, and the worst sample is given.
 
 | Row | Limit | Worst figure | Where | Status, source |
 |---|---|---|---|---|
-| charge_capacity | at least 1.0e7 e- | 1.032e7 e- | fast | met, extracted core |
-| integral_nonlinearity | at most 0.5 % FS | 0.287 % FS | fast | met, extracted core |
+| charge_capacity | at least 1.0e7 e- | 1.054e7 e- | fast | met, extracted core |
+| integral_nonlinearity | at most 0.5 % FS | 0.062 % FS | fast | met, extracted core |
 | detector_bias_high | -5 to 5 mV | +1.57 mV | fast, sample 4 | met, extracted core, settled in reset |
 | detector_bias_low | -5 to 5 mV | -2.40 mV | slow, sample 5 | met, extracted core, settled in reset |
 | injection_efficiency | at least 97 % | 99.20 % | slow, sample 5 | met, extracted core, frame from sleep |
 | no_latch | at most 0 | 0 in every sample | all corners | met, extracted core |
 | loop_gain | at most 0.99 | 0.894 | slow, sample 4 | met, extracted core |
 | core_loop_gain | at most 0.99 | met, see the core run | all corners | SIGNOFF PASS core, extracted core alone |
-| reference_startup | at most 20 us | 1.99 us | slow | met, extracted core |
-| loop_startup | -5 to 5 mV | +1.81 mV | fast | met, extracted core, frame from sleep |
-| wake_time | at most 50 us | 27.9 us | fast | met, extracted core |
+| reference_startup | at most 20 us | 1.98 us | slow | met, extracted core |
+| loop_startup | -5 to 5 mV | +1.80 mV | fast | met, extracted core, frame from sleep |
+| wake_time | at most 50 us | 28.1 us | fast | met, extracted core |
 | powerdown_current | at most 100 nA | 5.78 nA | fast (the only corner of the row) | met, extracted core, analog blocks and trim shifters only, without the column logic (the sequencer, which an array shares, and the trim register, pending as trim_register_powerdown) |
 | active_power | at most 100 uW | 38.8 uW | typical (the only corner of the row) | met, extracted core |
-| function_typical | 4.8 to 5.87 MOhm | 5.063 MOhm | typical | met, extracted core |
-| function_corners | 4.27 to 6.4 MOhm | 4.651 MOhm (5.579 at fast) | slow | met, extracted core |
-| model_agreement | at most 2 % | 0.67 % (0.038 % at typical) | slow | met, model against extracted core |
-| read_noise (stretch) | at most 1,000 e- rms | 1,264 e- rms (1,113 at fast) | slow at 85 C | missed, estimate |
+| function_typical | 4.8 to 5.87 MOhm | 5.116 MOhm | typical | met, extracted core |
+| function_corners | 4.27 to 6.4 MOhm | 4.688 MOhm (5.654 at fast) | slow | met, extracted core |
+| model_agreement | at most 2 % | 0.34 % | slow | met, model against extracted core |
+| read_noise (stretch) | at most 1,000 e- rms | 1,256 e- rms (1,103 at fast) | slow at 85 C | missed, estimate |
 | sequencer_failures | at most 0 | 0 | no corner | met, RTL in Icarus |
 | sequencer_checks | at least 50 | 952 | no corner | met, RTL in Icarus |
 | sequencer_reset | at most 0 | 0 | no corner | met, RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 8.37 ns | slow | met, routed column logic |
 | flow_hold_slack | at least 0 ns | 0.27 ns | fast | met, routed column logic |
 | flow_violations | at most 0 | 0 | both corners | met, routed column logic |
-| integral_nonlinearity_fast_low (own row) | at most 0.5 % FS | 0.056 % FS | fast at 3.0 V, logic 1.08 V | met, extracted core, from `signoff sim` of the linearity bench at that crossing |
-| frame_bias_high (own row) | -5 to 5 mV | +2.76 mV | fast, sample 4 | met, extracted core, frame from sleep |
+| integral_nonlinearity_fast_low (own row) | at most 0.5 % FS | 0.057 % FS | fast at 3.0 V, logic 1.08 V | met, extracted core |
+| frame_bias_high (own row) | -5 to 5 mV | +2.75 mV | fast, sample 4 | met, extracted core, frame from sleep |
 | frame_bias_low (own row) | -5 to 5 mV | -2.39 mV | slow, sample 5 | met, extracted core, frame from sleep |
 | wake_det_high (own row) | -50 to 50 mV | no figure at fast (+37.0 mV in its log) | fast | missed, extracted core, on the pending list |
 | wake_det_low (own row) | -50 to 50 mV | no figure at fast (-147.0 mV in its log) | fast | missed, extracted core |
 | trimmed_bias (own row) | -0.5 to 0.5 mV | +0.554 mV (-0.491 at the other end) | fast, sample 13 | missed in 2 of 45 samples, extracted core |
-| trim_monotonic (own row) | -1 to 1 LSB | -0.434 LSB | slow, sample 15 | met, extracted core |
+| trim_monotonic (own row) | -1 to 1 LSB | -0.433 LSB | slow, sample 15 | met, extracted core |
 | trim_step (own row) | 0.05 to 0.25 mV | 0.233 mV | fast, sample 8 | met, extracted core |
 
 The bias rows of the specification are judged on the loop settled in
@@ -113,16 +111,16 @@ In a frame from sleep at 50 nA and typical, codes 0, 16 and 31 give
 -3.40, -0.07 and +2.79 mV over the integration window (extracted core,
 nominal, one frame per code).
 
-The core passes DRC and LVS, and SIGNOFF PASS is its verdict. The channel's
-verdict is SIGNOFF OPEN when every failure is on signoff/pending.
-wake_det_low is missed because at the release of the preset MN1's gate
+The core passes DRC and LVS. wake_det_low is missed because at the release of the preset MN1's gate
 sits at the replica's 5 nA point, so det falls by about n UT ln(I/5 nA)
 before the loop follows. At fast the excursion bench withholds both of its
 figures, because its dark frame ends reset with 2.22 nA in the loop against
 its own 2 nA allowance for a running loop. trimmed_bias is missed in the
 samples with the largest threshold mismatch of the pair (design notes,
 section 9). The stretch row read_noise gates nothing. The trim fault is not
-run in CI and is on the pending list.
+run in CI and is on the pending list. CI's aim of 30 minutes on 8 cores is
+missed, mostly by the linearity frames, now four runs, and the frame_bias
+bench's 45 runs of three frames.
 
 ## Tools
 
