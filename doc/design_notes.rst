@@ -526,6 +526,7 @@ its cause and fix.
        signoff/channel.toml linearity --corner fast --at vdd=3.0 --at
        vdd_logic=1.08``), and it is a row of the configuration
        (integral_nonlinearity_fast_low).
+   * - The well junction of q, taken as the kit's ddnwpsub diode on the
        channel's q port, stopped the frame and linearity benches at slow
        with no operating point, and a plain diode with ddnwpsub's
        parameters did the same
