@@ -4,7 +4,7 @@ channel start-up testbench
 * ==========================================================================
 .include $ROOT/cells/channel.spice
 
-* supplies, vdd ramped from zero for the power-up channel
+* supplies, vdd_up ramped from zero for the power-up channel
 Vdd   vdd        0  {vdd}
 Vup   vdd_up     0  PWL(0 0 1u {vdd})
 Vlog  vdd_logic  0  {vdd_logic}

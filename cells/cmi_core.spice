@@ -48,7 +48,7 @@ Xmp4  gn    vcasp  p2     p2   sg13_hv_pmos  w=39.1u   l=1.5u   ng=23  ; same co
 * current up at the end of reset.
 Xmc2  p2    pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as the gp clamp, 20 kOhm, off in a frame
 Xmc5  p5    pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as Xmc2
-Xmcq  q     pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as Xmc2, q falls 0.3 to 0.4 V at wake
+Xmcq  q     pd_hb  vdd    vdd  sg13_hv_pmos  w=0.5u    l=1u     ng=1   ; as Xmc2, q falls 0.4 to 0.6 V at wake
 
 * ---------------------------------------------------------------------------
 * Output copy, N = 1
