@@ -587,7 +587,7 @@ def build():
         core.label(net, METAL2, edge - 0.3, level[net])
     core.trunks()
 
-    # q is a port for the well junction that the channel adds
+    # q is a port for the well junction capacitance that the channel adds
     core.label("q", METAL3, trim["q"], min(core.junctions[("q", trim["q"])]))
 
     # Every device is a thick-oxide one, so one ThickGateOx box covers them all

@@ -54,3 +54,30 @@ def test_bias_bench_withholds_a_clamped_loop(tmp_path):
     assert "vdet_max_mv" not in figures(output)
     assert "vdet_min_mv" not in figures(output)
     assert "does not carry the photocurrent" in output
+
+
+def test_frame_bias_bench_reads_a_carrying_loop(tmp_path):
+    values = figures(run_bench("benches/frame_bias.sp", "channel_ideal.spice", tmp_path))
+    assert values["frame_vdet_max_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert values["frame_vdet_min_mv"] == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_frame_bias_bench_withholds_a_clamped_loop(tmp_path):
+    output = run_bench("benches/frame_bias.sp", "channel_clamped.spice", tmp_path)
+    assert "frame_vdet_max_mv" not in figures(output)
+    assert "frame_vdet_min_mv" not in figures(output)
+    assert "did not carry the photocurrent" in output
+
+
+def test_injection_bench_counts_the_shunt_current(tmp_path):
+    # det at -0.3 mV returns 15 pA through the 20 MOhm shunt, against 10 nA
+    values = figures(run_bench("benches/injection.sp", "channel_ideal.spice", tmp_path))
+    assert values["efficiency_pct"] == pytest.approx(99.85, abs=1e-3)
+    assert values["latched"] == 0
+
+
+def test_injection_bench_withholds_a_clamped_loop(tmp_path):
+    output = run_bench("benches/injection.sp", "channel_clamped.spice", tmp_path)
+    assert "efficiency_pct" not in figures(output)
+    assert "latched" not in figures(output)
+    assert "does not carry the photocurrent" in output
